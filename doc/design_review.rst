@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases
+by hand from the specification, the plan and the locked rows. A second reading of the plan raised five
+more cases (R2-1 to R2-5). Each finding that held is listed with its fix and the run that covers it.
+Where that run belongs to a part not built yet, the part is named and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - serious
+     - A full-scale tone clips the high-gain output, its summing node leaves virtual ground, its input
+       current drops, and the pin moves by millivolts through the 50 ohm source. THD near -51 dBc puts
+       the sub-ADC at 48 to 50 dB.
+     - Output clamp inside the high-gain feedback, so the loop stays closed in overload. Its leakage is
+       held under 0.1 % of the feedback current over the path's range at 105 C.
+     - settle bench prints input_kink_mv at +-1.0 full scale; model sub_sndr_db (model pending)
+   * - DR-2
+     - serious
+     - The high-gain start state at the sampling instant drives a top plate below AVSS after an overload,
+       and the conducting switch discharges the unity array through the comparator mux (4 to 13 LSB).
+     - The high-gain array keeps its sampled state, with bottom plates floating, until cycle 5, and takes
+       its start state only when it is chosen.
+     - settle bench, fullscale_error_lsb at +-1.0 full scale after high-gain overload
+   * - DR-3
+     - serious
+     - With VREF at 0.80 V the converter spans exactly full scale, so a few LSB of untrimmed offset clip a
+       full-scale tone (47 to 52 dB).
+     - VREF is 0.83 V, about 9 LSB of range a side beyond full scale. The threshold becomes 46 units.
+     - every bench runs at VREF 0.83 V; model sub_sndr_db with mismatch offsets (model pending)
+   * - DR-4
+     - serious
+     - Shorting the comparator inputs at every switch-over discards the unity residue on the comparator's
+       input capacitance, giving the unity conversion a 1 to 2 % gain error.
+     - The comparator inputs are shorted only on the way to the high-gain array.
+     - channel bench prints word_ratio, and the level row holds each path's gain error
+   * - DR-5
+     - serious
+     - The gain-ratio budget used a superseded resistor mismatch figure and left out the heads.
+     - Mismatch budgeted from the combined models. Every unit is two or more strips at least 5.73 um wide.
+     - paths bench, gain_ratio row, 20 samples at every corner
+   * - DR-6
+     - serious
+     - The feedback strings' distributed capacitance gives the high-gain path a group-delay lead of
+       0.43 ns (0.59 ns at ss_hot) over the unity path.
+     - A MIM capacitor near Cf/6 across each feedback string cancels the lead.
+     - paths bench, delay_skew row at every corner (extracted drivers pending)
+   * - DR-7
+     - serious
+     - With a fixed IBIAS, gm falls at 105 C and beta*GBW reaches about 16 MHz at ss_hot, too slow to
+       settle in 107 ns.
+     - beta*GBW of at least 20 MHz at ss_hot and a slew rate of 65 V/us with cap high.
+     - settle bench at ss_hot; loop bench with the array on and off at every corner
+   * - DR-8
+     - serious
+     - A near-Nyquist full-scale tone leaves the high-gain clip only 34 to 55 ns before a sample just
+       under the threshold, which a step test does not reach.
+     - The settle bench adds a 5 V/us ramp out of overload that reaches 45 LSB at the sampling instant.
+     - settle bench, error_mv is the worst of both steps and the ramp
+   * - DR-9
+     - serious
+     - Counting every run gives about 400 CPU-minutes, past 30 minutes of CI on 8 cores.
+     - One paths deck per mismatch sample, a lean channel netlist, and every run's time measured.
+     - README table of run times from the CI run
+   * - DR-10
+     - minor
+     - Leakage of the waiting high-gain array is worst at ff, 105 C and 1.62 V, which no CI corner
+       reaches.
+     - The specification's crossings run once as a recorded make target.
+     - make crossings (pending)
+   * - DR-11
+     - minor
+     - An asynchronous MODE change can pair a code with the other path's flag and shift.
+     - MODE passes two synchronising flops and is captured once a sample at cycle 3.
+     - logic self-checking bench (pending); the Icarus run of the first cut changed MODE in every cycle

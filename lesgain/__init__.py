@@ -1,0 +1,1 @@
+"""Measurement code of the lesgain channel: turns ngspice runs into figures."""

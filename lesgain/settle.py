@@ -1,0 +1,96 @@
+"""Figures of the settle bench: high-gain settling after overload and the full-scale codes.
+
+The deck converts ten samples in this order, all in automatic mode.
+"""
+
+import sys
+
+import numpy as np
+
+from . import waves
+from .channel import PERIOD, WORD_COLUMNS
+from .data import MeasurementError, figure, read_table, run_folder
+
+SCHEDULE = (
+    "warm-up",
+    "zero",             # held 0
+    "plus_full",        # held +1.0 full scale
+    "step_minus",       # step to -45 LSB as tracking starts, after +full scale
+    "held_minus",       # -45 LSB again, settled
+    "minus_full",       # held -1.0 full scale
+    "step_plus",        # step to +45 LSB as tracking starts, after -full scale
+    "held_plus",        # +45 LSB again, settled
+    "ramp_zero",        # 5 V/us ramp inside the linear range, through 0 at the sampling instant
+    "ramp_overload",    # 5 V/us ramp out of +full scale, reaching +45 LSB at the sampling instant
+)
+
+
+def settling_errors(pin, output):
+    """High-gain errors in volts at the sampling instants, from pin and output differentials by sample name.
+
+    Each case is held against a settled reference with the same input. The ramp out of overload is held
+    against the sum of a ramp through zero and the held level, less the held zero, which is the linear
+    response to the same ramp. The measured gain corrects small differences of the pin levels.
+    """
+    gain = (output["held_plus"] - output["held_minus"]) / (pin["held_plus"] - pin["held_minus"])
+
+    def error(case, *terms):
+        signs = [1, -1, 1, -1][: len(terms)]
+        reference = sum(sign * output[name] for sign, name in zip(signs, terms))
+        level = sum(sign * pin[name] for sign, name in zip(signs, terms))
+        return output[case] - reference - gain * (pin[case] - level)
+
+    return {
+        "step_minus": error("step_minus", "held_minus"),
+        "step_plus": error("step_plus", "held_plus"),
+        "ramp_overload": error("ramp_overload", "ramp_zero", "zero", "held_plus"),
+    }
+
+
+def full_scale_errors(samples):
+    """Code errors in LSB of the two full-scale samples, (x, word, gain) each, against the ideal channel."""
+    return [(word - waves.ideal_word(x)[0]) / 4 for x, word, _ in samples]
+
+
+def input_kink(pin, source):
+    """Largest deviation, in volts a side, of the full-scale pin levels from the divider of the small levels."""
+    ratio = (pin["held_plus"] - pin["held_minus"]) / (source["held_plus"] - source["held_minus"])
+    offset = pin["zero"] - ratio * source["zero"]
+    return max(abs(pin[name] - offset - ratio * source[name]) / 2 for name in ("plus_full", "minus_full"))
+
+
+def measure(table):
+    high = float(np.median(table["dvdd"]))
+    conversions = waves.conversions(table, high, PERIOD)
+    if len(conversions) != len(SCHEDULE):
+        raise MeasurementError(f"{len(conversions)} conversions with a word, where the schedule has {len(SCHEDULE)}")
+    instants = dict(zip(SCHEDULE, (instant for instant, _, _ in conversions)))
+
+    def at(positive, negative):
+        differential = table[positive] - table[negative]
+        return {name: float(waves.value_at(table["time"], differential, instant)) for name, instant in instants.items()}
+
+    pin, output, source = at("inp", "inn"), at("hgp", "hgn"), at("srcp", "srcn")
+    errors = settling_errors(pin, output)
+    words = {name: (word, gain) for name, (_, word, gain) in zip(SCHEDULE, conversions)}
+    full = [(pin[name] / waves.LSB, *words[name]) for name in ("plus_full", "minus_full")]
+    return errors, full_scale_errors(full), input_kink(pin, source), full
+
+
+def main():
+    columns = ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "srcp", "srcn", "hgp", "hgn", *WORD_COLUMNS]
+    errors, full_errors, kink, full = measure(read_table(run_folder() / "settle.txt", columns))
+    for name, value in errors.items():
+        print(f"case {name}: {value * 1e3:+.3f} mV")
+    for (x, word, gain), error in zip(full, full_errors):
+        print(f"full scale {x:+8.2f} LSB: word {word:+5d} gain {gain} error {error:+.2f} LSB")
+    figure("error_mv", max(abs(value) for value in errors.values()) * 1e3)
+    figure("fullscale_error_lsb", max(abs(value) for value in full_errors))
+    figure("input_kink_mv", kink * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"settle: {error}")
