@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic test pytest signoff pending clean
+.PHONY: all channel logic netlists test pytest signoff pending clean
 
 all: channel
 
@@ -18,6 +18,9 @@ logic: $(LOGIC_VVP)
 $(LOGIC_VVP): $(LOGIC_SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s lesgain_cosim -o $@ $(LOGIC_SOURCES)
+
+netlists:
+	python3 tools/cdac_netlist.py
 
 test: pytest signoff
 

@@ -62,16 +62,19 @@ tran 0.1n 440n
 let diff = v(topp)-v(topn)
 let diff_hold = v(topp_hold)-v(topn_hold)
 let diff_ref = v(topp_ref)-v(topn_ref)
+* start state, 17 ns after sampling and settled
 meas tran topp_start_v find v(topp) at=55n
 meas tran topn_start_v find v(topn) at=55n
 meas tran d_start_17 find diff at=37n
 meas tran d_start find diff at=55n
+* each switching 17 ns after its edge, against 70 ns
 meas tran d_msb_17 find diff at=72.7n
 meas tran d_msb_end find diff at=125.7n
 meas tran d_x6_17 find diff at=144.1n
 meas tran d_x6_end find diff at=197.1n
 meas tran d_y5_17 find diff at=215.5n
 meas tran d_y5_end find diff at=268.5n
+* held array against its reference, each 17 ns after its enable
 meas tran d_hold find diff_hold at=437n
 meas tran d_ref find diff_ref at=37n
 meas tran hold_plate_max max v(xdac_hold.p7a) from=25n to=419n

@@ -2,6 +2,8 @@ lesgain channel: eight held levels around the switch point at one corner
 .options num_threads=1 klu
 * xspice devices would cut trtol to 1 and triple the run time; 7 is the usual value
 .options xtrtol=7
+* a 1 LSB comparator decision is only settled numerically at this tolerance; at 1e-3 it flips with the integration method
+.options reltol=1e-4
 
 .include ../spice/lesgain.spice
 

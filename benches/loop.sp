@@ -9,7 +9,6 @@ lesgain loop: differential and common-mode loop gains of both drivers, array on 
 
 .param vcm=0.9
 
-
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vvref vref 0 0.83

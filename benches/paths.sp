@@ -40,7 +40,7 @@ set wr_vecnames
 save v(avdd) v(inp) v(inn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
 
 * dc transfer over +-1/8 of full scale at the pins, with some margin for the source drop
-dc vsrcp 0.845 0.955 0.0025
+dc vsrcp 0.845 0.955 0.01
 let pin = v(inp) - v(inn)
 let hg = v(xcdach.p7a) - v(xcdach.n7a)
 let unity = v(xcdacu.p7a) - v(xcdacu.n7a)

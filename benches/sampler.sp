@@ -43,6 +43,12 @@ itop_n 0 topn_r 10u
 imsb 0 xdac_r.p7a 10u
 ilsb 0 xdac_r.p0a 10u
 
+.csparam vmid_v = {vdd/2}
+.csparam sweep_low = {vdd/2-0.5}
+.csparam sweep_high = {vdd/2+0.5}
+.csparam vdd_v = {vdd}
+
+
 .control
 save v(sweep) v(topp_r) v(xdac_r.p7a) v(xdac_r.p0a)
 dc vsweep $&sweep_low $&sweep_high 0.01
@@ -53,13 +59,15 @@ meas dc top_switch_ohm max r_top
 meas dc tg_msb_ohm max r_msb
 meas dc tg_lsb_ohm max r_lsb
 
+* switch timing and tracking error at the sampling edge
 save v(track) v(xsampler.top_on) v(tgon) v(tgonb) v(inp) v(inn) v(xdac.p7a) v(xdac.p7b) v(xdac.n7a) v(xdac.n7b) v(xdac.p0a) v(xdac.n0b)
 tran 50p 118n
 let half = vdd_v/2
 meas tran t_tgon_fall trig v(xsampler.top_on) val=$&half fall=1 targ v(tgon) val=$&half fall=1
 meas tran t_tgonb_rise trig v(xsampler.top_on) val=$&half fall=1 targ v(tgonb) val=$&half rise=1
 meas tran t_tgon_rise trig v(xsampler.top_on) val=$&half rise=1 targ v(tgon) val=$&half rise=1
-meas tran t_sample when v(track)=$&half fall=1
+let edge_level = 0.95*vdd_v
+meas tran t_sample when v(track)=$&edge_level fall=1
 let d_p7a = v(xdac.p7a)-v(inp)
 meas tran e_p7a find d_p7a at=$&t_sample
 let d_p7b = v(xdac.p7b)-v(inp)
@@ -76,6 +84,7 @@ meas tran e_n0b find d_n0b at=$&t_sample
 let tgon_delay_ns = t_tgon_fall*1e9
 let tgonb_delay_ns = t_tgonb_rise*1e9
 let tgon_on_lag_ns = t_tgon_rise*1e9
+* worst of the six plates
 let worst = abs(e_p7a)
 let worst = (worst+abs(e_p7b)+abs(worst-abs(e_p7b)))/2
 let worst = (worst+abs(e_n7a)+abs(worst-abs(e_n7a)))/2
@@ -85,10 +94,5 @@ let worst = (worst+abs(e_n0b)+abs(worst-abs(e_n0b)))/2
 let track_error_mv = 1e3*worst
 print tgon_delay_ns tgonb_delay_ns tgon_on_lag_ns track_error_mv
 .endc
-
-.csparam vmid_v = {vdd/2}
-.csparam sweep_low = {vdd/2-0.5}
-.csparam sweep_high = {vdd/2+0.5}
-.csparam vdd_v = {vdd}
 
 .end

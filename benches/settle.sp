@@ -2,14 +2,17 @@ lesgain settle: high-gain recovery from full-scale overload, and full-scale code
 .options num_threads=1 klu
 * xspice devices would cut trtol to 1 and triple the run time; 7 is the usual value
 .options xtrtol=7
+* a 1 LSB comparator decision is only settled numerically at this tolerance; at 1e-3 it flips with the integration method
+.options reltol=1e-4
 
 .include ../spice/lesgain.spice
 
 .param tclk=35.714n tsample={14*tclk} tfirst=10n edge=1n lsb={1.66/512} vcm=0.9
 .param rpin=977 kpin={1+50/rpin}
-* full scale, the 45 LSB level just under the switch point, and the 5 V/us ramps
-.param full={kpin*0.8/2} near={kpin*45*lsb/2} slope={kpin*5e6/2}
-.param tlinear=40n swing={slope*tlinear} tramp={(full-near)/slope}
+* full scale, the 45 LSB level just under the switch point, and the 5 V/us ramp out of overload
+.param full={kpin*0.8/2} near={kpin*45*lsb/2} slope={kpin*5e6/2} tramp={(full-near)/slope}
+* the linear reference ramps at half that slope within +-43 LSB, long enough to reach its steady lag
+.param swing={kpin*43*lsb/2} tlinear={swing/(slope/2)}
 .param t2={tfirst+2*tsample} t3={tfirst+3*tsample} t5={tfirst+5*tsample} t6={tfirst+6*tsample}
 .param t8={tfirst+8*tsample} s8={t8+3*tclk} s9={tfirst+9*tsample+3*tclk}
 
@@ -26,17 +29,18 @@ ribias ibsrc 0 10meg
 cibias ibsrc 0 1p
 vibias ibsrc ibias 0
 
-* samples: warm-up, zero, +full, -45, -45, -full, +45, +45, ramp through zero, ramp out of +full
+* samples: warm-up, zero, +full, -45, -45, -full, +45, +45, slow ramp through zero, ramp out of +full
+* both ramps run on past their sampling instants, so the slope there is read cleanly
 vsrcp srcp 0 pwl(0 {vcm}
 + {t2} {vcm} {t2+edge} {vcm+full} {t3} {vcm+full} {t3+edge} {vcm-near}
 + {t5} {vcm-near} {t5+edge} {vcm-full} {t6} {vcm-full} {t6+edge} {vcm+near}
 + {t8} {vcm+near} {t8+edge} {vcm+swing} {s8-tlinear} {vcm+swing} {s8+tlinear} {vcm-swing}
-+ {s8+3*tclk} {vcm-swing} {s8+3*tclk+edge} {vcm+full} {s9-tramp} {vcm+full} {s9} {vcm+near})
++ {s8+3*tclk} {vcm-swing} {s8+3*tclk+edge} {vcm+full} {s9-tramp} {vcm+full} {s9+20e-9} {vcm+near-20e-9*slope})
 vsrcn srcn 0 pwl(0 {vcm}
 + {t2} {vcm} {t2+edge} {vcm-full} {t3} {vcm-full} {t3+edge} {vcm+near}
 + {t5} {vcm+near} {t5+edge} {vcm+full} {t6} {vcm+full} {t6+edge} {vcm-near}
 + {t8} {vcm-near} {t8+edge} {vcm-swing} {s8-tlinear} {vcm-swing} {s8+tlinear} {vcm+swing}
-+ {s8+3*tclk} {vcm+swing} {s8+3*tclk+edge} {vcm-full} {s9-tramp} {vcm-full} {s9} {vcm-near})
++ {s8+3*tclk} {vcm+swing} {s8+3*tclk+edge} {vcm-full} {s9-tramp} {vcm-full} {s9+20e-9} {vcm-near+20e-9*slope})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 

@@ -20,8 +20,9 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - A full-scale tone clips the high-gain output, its summing node leaves virtual ground, its input
        current drops, and the pin moves by millivolts through the 50 ohm source. THD near -51 dBc puts
        the sub-ADC at 48 to 50 dB.
-     - Output clamp inside the high-gain feedback, so the loop stays closed in overload. Its leakage is
-       held under 0.1 % of the feedback current over the path's range at 105 C.
+     - Output clamp inside the high-gain feedback, so the loop stays closed in overload. Its leakage
+       should stay under 0.1 % of the feedback current over the path's range at 105 C. The first cut
+       leaks about 0.3 %, which is listed as open.
      - settle bench prints input_kink_mv at +-1.0 full scale; model sub_sndr_db (model pending)
    * - DR-2
      - serious
@@ -81,3 +82,42 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - An asynchronous MODE change can pair a code with the other path's flag and shift.
      - MODE passes two synchronising flops and is captured once a sample at cycle 3.
      - logic self-checking bench (pending); the Icarus run of the first cut changed MODE in every cycle
+   * - R2-1
+     - serious
+     - The DAC switches run from DVDD, and no corner puts slow devices at -40 C with DVDD at 1.60 V, where an
+       NMOS passing VREF has little gate drive.
+     - VREF is passed only by LVT PMOS rail switches, whose gate drive is VREF itself whatever DVDD is; the
+       NMOS switches pass AVSS only.
+     - cdac bench at ss_cold with dvdd = 1.6 (0.15 mV of settling error 17 ns after an edge); the crossing
+       ss, -40 C, DVDD 1.60 V is listed for the crossing runs (pending)
+   * - R2-2
+     - serious
+     - The sub-ADC row can pass without the high-gain path's overload disturbing the shared 50 ohm source,
+       because the model is built from block runs and the kink is measured below the clamp level.
+     - The model takes the unity path's distortion from a transistor run of both drivers on one 50 ohm
+       source with a full-scale tone near Nyquist at each corner. The kink is measured at full scale.
+     - settle bench prints input_kink_mv at +-1.0 full scale; the model's rule stands with the model in
+       signoff/pending
+   * - R2-3
+     - serious
+     - When the clamp conducts the high-gain feedback factor rises from 0.2 towards 1, and a loop
+       compensated for 0.2 loses its phase margin (48 degrees found at tt in the first cut).
+     - Compensation set for the clamped feedback factor (nulling resistor, Cc, tail current).
+     - loop bench: pm_hg_deg and pm_cm_deg include bias points at 0, +-0.3, +0.5 and +-0.8 V differential,
+       array on and off, in the stability rows
+   * - R2-4
+     - serious
+     - A diode or MOS clamp cannot both leak under 0.1 % at 0.29 V a side and hold 0.5 V a side at full
+       scale, and a fixed clamp level leaves the output stage no headroom at ss_cold.
+     - Clamp gates from replicas in lesgain_bias tied to taps of the VMID string, so the level follows
+       process, temperature and VMID (0.53 to 0.60 V a side measured). Leakage is about 0.3 %, so that part
+       is still open.
+     - driver bench (clamp level, compression at 0.29 V, settling after +-0.8 V); clamp leakage listed in
+       signoff/pending
+   * - R2-5
+     - serious
+     - The settling case overloaded with 0.9 of full scale, so a class-A output stage that runs out of
+       current at full scale would pass.
+     - The overload is +1.0 and -1.0 of full scale, and the output sinks are sized for full-scale current
+       with margin at every corner.
+     - settle bench, error_mv and fullscale_error_lsb at +-1.0 full scale

@@ -20,31 +20,36 @@ SCHEDULE = (
     "minus_full",       # held -1.0 full scale
     "step_plus",        # step to +45 LSB as tracking starts, after -full scale
     "held_plus",        # +45 LSB again, settled
-    "ramp_zero",        # 5 V/us ramp inside the linear range, through 0 at the sampling instant
+    "ramp_zero",        # 2.5 V/us ramp inside +-43 LSB, through 0 at the sampling instant
     "ramp_overload",    # 5 V/us ramp out of +full scale, reaching +45 LSB at the sampling instant
 )
 
 
-def settling_errors(pin, output):
+def settling_errors(pin, output, ramp_ratio):
     """High-gain errors in volts at the sampling instants, from pin and output differentials by sample name.
 
-    Each case is held against a settled reference with the same input. The ramp out of overload is held
-    against the sum of a ramp through zero and the held level, less the held zero, which is the linear
-    response to the same ramp. The measured gain corrects small differences of the pin levels.
+    Each step is held against the same level settled. The ramp out of overload is held against the linear
+    response to the same ramp: the held level, plus the slow ramp's response about zero scaled by the ratio
+    of the two slopes. The measured gain corrects small differences of the pin levels.
     """
     gain = (output["held_plus"] - output["held_minus"]) / (pin["held_plus"] - pin["held_minus"])
 
-    def error(case, *terms):
-        signs = [1, -1, 1, -1][: len(terms)]
-        reference = sum(sign * output[name] for sign, name in zip(signs, terms))
-        level = sum(sign * pin[name] for sign, name in zip(signs, terms))
+    def linear(values):
+        return values["held_plus"] + ramp_ratio * (values["ramp_zero"] - values["zero"])
+
+    def error(case, reference, level):
         return output[case] - reference - gain * (pin[case] - level)
 
     return {
-        "step_minus": error("step_minus", "held_minus"),
-        "step_plus": error("step_plus", "held_plus"),
-        "ramp_overload": error("ramp_overload", "ramp_zero", "zero", "held_plus"),
+        "step_minus": error("step_minus", output["held_minus"], pin["held_minus"]),
+        "step_plus": error("step_plus", output["held_plus"], pin["held_plus"]),
+        "ramp_overload": error("ramp_overload", linear(output), linear(pin)),
     }
+
+
+def slope(time, signal, instant, span=2e-9):
+    before, after = waves.value_at(time, signal, [instant - span, instant + span])
+    return (after - before) / (2 * span)
 
 
 def full_scale_errors(samples):
@@ -71,7 +76,11 @@ def measure(table):
         return {name: float(waves.value_at(table["time"], differential, instant)) for name, instant in instants.items()}
 
     pin, output, source = at("inp", "inn"), at("hgp", "hgn"), at("srcp", "srcn")
-    errors = settling_errors(pin, output)
+    differential = table["inp"] - table["inn"]
+    slopes = [slope(table["time"], differential, instants[name]) for name in ("ramp_overload", "ramp_zero")]
+    if abs(slopes[1]) < 1e5:
+        raise MeasurementError("the reference ramp is not ramping at its sampling instant")
+    errors = settling_errors(pin, output, slopes[0] / slopes[1])
     words = {name: (word, gain) for name, (_, word, gain) in zip(SCHEDULE, conversions)}
     full = [(pin[name] / waves.LSB, *words[name]) for name in ("plus_full", "minus_full")]
     return errors, full_scale_errors(full), input_kink(pin, source), full

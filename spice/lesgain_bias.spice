@@ -2,8 +2,8 @@
 
 * input with self-biased cascode, IBIAS node is the cascode gate
 xrsb IBIAS VBN AVSS sky130_fd_pr__res_high_po w=1 l=30
-xmc0 VBN IBIAS NB0 AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-xmb0 NB0 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16  $ reference for every driver source, 20 uA
+xmc0 VBN IBIAS NB0 AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16  $ 0.25 V across xrsb sets mb0's drain
+xmb0 NB0 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16  $ 20 uA reference of the output-stage sinks
 
 * pmos reference
 xmc1 VBP IBIAS NB1 AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
@@ -14,7 +14,7 @@ xmp0 VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2
 xmpt VBT VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 xmnt VBT VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 tail units, 1.25 uA each
 
-* clamp level taps, AVDD/2 +- 0.265*AVDD
+* VMID and the clamp taps, AVDD/2 +- 8/34 AVDD
 xrtop1 AVDD top1 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrtop2 top1 top2 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrtop3 top2 top3 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
@@ -51,12 +51,12 @@ xrbot8 bot7 bot8 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrbot9 bot8 AVSS AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xcmid VMID AVSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
-* clamp replicas at 1 uA
-xmpr VCLN VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clamp replicas at 1 uA, their sources on the taps
+xmpr VCLN VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1/20 of mp0
 xmrn VCLN VCLN AL AVSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9  $ half a clamp
-xmrp VCLP VCLP AH AVDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22  $ half a clamp
+xmrp VCLP VCLP AH AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54  $ half a clamp
 xmcr VCLP IBIAS NBR AVSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbr NBR VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbr NBR VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1/20 of mb0
 xcvcln VCLN AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvclp VCLP AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -1,5 +1,3 @@
-* lesgain_comparator: StrongARM comparator with input multiplexer and NAND latch
-
 .subckt lesgain_comparator UP UN HP HN SEL CLKC Q QB AVDD AVSS
 
 * select timing
@@ -43,6 +41,7 @@ xn_clkb clkb CLKC AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xp_clkb clkb CLKC AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * strongarm, reset low
+* a weak tail keeps the LVT pair near moderate inversion (gm/id about 10)
 xm_tail tail clkb AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_in_p drain_p cmp_p tail AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_in_n drain_n cmp_n tail AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

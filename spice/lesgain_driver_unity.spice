@@ -59,22 +59,32 @@ xcwsp SP AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcwsn SN AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * first stage
-xm1 D1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=16.25 l=0.5 nf=3 ad=3.142 as=3.142 pd=6.577 ps=6.577  $ 13/32 of the high-gain pair, same beta*gbw
+xm1 D1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=16.25 l=0.5 nf=3 ad=3.142 as=3.142 pd=6.577 ps=6.577  $ 13/32 of the high-gain pair
 xm2 D2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=16.25 l=0.5 nf=3 ad=3.142 as=3.142 pd=6.577 ps=6.577
-xm0 TAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15  $ 18.75 uA
-xm3 D1 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15  $ same unit as the cmfb diode
-xm4 D2 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
+xm0 TAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=21  $ 21 units, sets beta*gbw equal to the high-gain path's
+xm3 D1 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=23  $ half the tail and m14 in cmfb diode units
+xm4 D2 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=23
+
+* With both outputs low the clamps drag the summing nodes below the pair's
+* threshold and the loads turn off. These sinks then pull D1 and D2 down, so
+* the output stage lifts the outputs out of that state.
+xm14 D1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA
+xm15 D2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * second stage
-xm5 OUTIN D1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54  $ short for a high p2
+xm5 OUTIN D1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54  $ short, keeps the second pole high
 xm6 OUTIP D2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
-xm7 OUTIN VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22  $ 320 uA carries the full-scale input current
+xm7 OUTIN VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22  $ 320 uA, sinks the full-scale input current with margin
 xm8 OUTIP VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22
-xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=8.3
-xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=8.3
-xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-* output resistors, also where the loops are probed
+
+* nulling resistors, zero placed for the clamped loop
+xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=5.7
+xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=5.7
+* slightly larger than the high-gain path's, to match the group delays
+xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+
+* output resistors, the loop-gain probe points
 xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
 xroutn OUTIN OUTN AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
 
@@ -83,8 +93,11 @@ xrcmp OUTP CMS AVSS sky130_fd_pr__res_high_po w=0.69 l=80
 xrcmn OUTN CMS AVSS sky130_fd_pr__res_high_po w=0.69 l=80
 xccmp OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xccmn OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* The arrays' top plates move VMID, so the reference is filtered here to keep
+* that path out of the common-mode loop.
 xrref VMID CMREF AVSS sky130_fd_pr__res_high_po w=0.69 l=100
 xcref CMREF AVSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* degeneration holds the common-mode crossover near 10 MHz
 xrdeg9 CS9 CTAIL AVSS sky130_fd_pr__res_high_po w=0.69 l=40
 xrdeg10 CS10 CTAIL AVSS sky130_fd_pr__res_high_po w=0.69 l=40
 xm9 CMFB CMS CS9 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -96,7 +109,7 @@ xm13 CMR CMR AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 p
 * copies of the high-gain clamps, held off, for equal loads
 xmcnp SP AVSS OUTP AVSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
 xmcnn SN AVSS OUTN AVSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
-xmcpp SP AVDD OUTP AVDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86
-xmcpn SN AVDD OUTN AVDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86
+xmcpp SP AVDD OUTP AVDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
+xmcpn SN AVDD OUTN AVDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
 
 .ends lesgain_driver_unity

@@ -1,5 +1,3 @@
-* lesgain_sampler: top-plate switches and input-gate drivers
-
 .subckt lesgain_sampler TRACK TOPP TOPN VMID TGON TGONB AVDD AVSS
 
 * top-plate switch gate
@@ -9,11 +7,13 @@ xn_top top_on trackb AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xp_top top_on trackb AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * top-plate switches
+* LVT at l = 0.25 conducts more than at 0.15 near mid-supply at ss -40 C (reverse short-channel
+* effect), about 1.9 kohm against 2 pF there
 xs_p TOPP top_on VMID AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xs_n TOPN top_on VMID AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xs_pn TOPP top_on TOPN AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* delay to the input gates, about 1 ns
+* delay to the input gates, about 1 ns at tt from two long-channel stages
 xn_d1 delay1 top_on AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_d1 delay1 top_on AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_d2 delay2 delay1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,7 +23,7 @@ xp_d3 delay3 delay2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xn_d4 delay4 delay3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_d4 delay4 delay3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input gate drivers, 36 gates and wire each
+* input gate drivers, 36 gates and wire each (about 170 fF on TGON, 280 fF on TGONB)
 xn_tgon TGON delay3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 xp_tgon TGON delay3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xn_tgonb TGONB delay4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16

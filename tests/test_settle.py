@@ -16,7 +16,7 @@ def pins():
 
 
 def test_settled_cases_have_no_error():
-    errors = settle.settling_errors(pins(), linear(pins()))
+    errors = settle.settling_errors(pins(), linear(pins()), 2)
     assert max(abs(value) for value in errors.values()) < 1e-12
 
 
@@ -25,23 +25,31 @@ def test_each_case_error_has_its_sign_and_size():
     output["step_minus"] += 2e-3
     output["step_plus"] -= 5e-3
     output["ramp_overload"] += 1e-3
-    errors = settle.settling_errors(pins(), output)
+    errors = settle.settling_errors(pins(), output, 2)
     assert errors["step_minus"] == pytest.approx(2e-3)
     assert errors["step_plus"] == pytest.approx(-5e-3)
     assert errors["ramp_overload"] == pytest.approx(1e-3)
 
 
-def test_a_ramp_lag_in_both_ramps_cancels():
+def test_a_ramp_lag_scales_with_the_slope_ratio():
     output = linear(pins())
-    output["ramp_zero"] += 0.1
+    output["ramp_zero"] += 0.05
     output["ramp_overload"] += 0.1
-    assert settle.settling_errors(pins(), output)["ramp_overload"] == pytest.approx(0, abs=1e-12)
+    assert settle.settling_errors(pins(), output, 2)["ramp_overload"] == pytest.approx(0, abs=1e-12)
+    assert settle.settling_errors(pins(), output, 1)["ramp_overload"] == pytest.approx(0.05)
+    assert settle.settling_errors(pins(), output, 4)["ramp_overload"] == pytest.approx(-0.1)
+
+
+def test_slope_of_a_ramp():
+    import numpy as np
+    time = np.linspace(0, 100e-9, 1001)
+    assert settle.slope(time, -2.5e6 * time, 50e-9) == pytest.approx(-2.5e6)
 
 
 def test_a_pin_difference_is_corrected_by_the_gain():
     levels = pins()
     levels["step_minus"] += 0.5e-3
-    errors = settle.settling_errors(levels, linear(levels))
+    errors = settle.settling_errors(levels, linear(levels), 2)
     assert errors["step_minus"] == pytest.approx(0, abs=1e-12)
 
 

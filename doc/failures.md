@@ -10,4 +10,79 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 ## Channel transient too slow for CI
 - Symptom: 100 ns of the whole channel took 32 s, which put one channel run near 25 minutes.
 - Cause: a relative tolerance of 1e-4, and ngspice cutting trtol from 7 to 1 whenever XSPICE devices are present, gave 7.5 accepted points per ns.
-- Fix: the default reltol of 1e-3, `.options xtrtol=7` and KLU in the channel and settle decks, which gives 7.4 s per 100 ns. KLU stays out of decks that run .noise.
+- Fix: `.options xtrtol=7` and KLU in the channel and settle decks. With the default reltol of 1e-3 that gave 7.4 s per 100 ns, but the relative tolerance had to return to 1e-4 (see below), so a channel run takes about 10 minutes. KLU stays out of decks that run .noise.
+
+## DAC fought the input gates at sampling
+- Symptom: 4 to 13 mV of error on the held top plates, only when the array was enabled.
+- Cause: SPICE names are not case-sensitive, so an internal net `en` of lesgain_cdac was the port EN, and the local enable gating did nothing.
+- Fix: the internal nets are `enable` and `enable_b`.
+
+## VREF side of the DAC settled slowly at ss, -40 C
+- Symptom: a time constant of about 10 ns on the VREF side at ss_cold, even with 16 um devices.
+- Cause: a series enable PMOS in every plate, each with 0.83 V of gate drive against |Vt| of 0.69 V.
+- Fix: one wide enable switch a side between VREF (and AVSS) and a shared rail, and one data PMOS and NMOS per plate. The worst settling error 17 ns after an edge is 0.15 mV at ss_cold, also with DVDD at 1.60 V (cdac bench).
+
+## Top-plate switch resistance at ss_cold
+- Symptom: 8.7 kOhm through the top-plate switch at ss_cold.
+- Cause: the LVT device at L = 0.15 um has a higher threshold (reverse short-channel effect).
+- Fix: W = 8 um and L = 0.25 um, now 1.9 kOhm. The input-gate NMOS went to L = 0.25 um as well.
+
+## Comparator noise near 1 mV
+- Symptom: about 1 mV rms input-referred from the StrongARM estimate.
+- Cause: a strong tail gave a gm/Id near 4 and an integration time of 0.1 ns.
+- Fix: a weak tail (1/0.5 um) and PMOS gate capacitors on the integrating nodes, now 0.21 to 0.37 mV.
+
+## Capacitor ratios across the cap corners
+- Symptom: 1.85 LSB of DNL at the MSB transition at cap high and low, computed from the kit's model.
+- Cause: one square MIM device per half, whose edge term does not scale with the half's area.
+- Fix: every half is a strip of the same 1.264 um width. About 0.4 LSB remains, and exact ratios need unit cells.
+
+## Output common mode off VMID
+- Symptom: the drivers' output common mode sat 20 to 34 mV away from VMID.
+- Cause: the CMFB diode and the load mirror were drawn with different finger counts and differed by 20 %.
+- Fix: both are built from one unit device.
+
+## Common-mode loop with positive feedback
+- Symptom: the common-mode loop measured as positive feedback.
+- Cause: an inner loop through the feedback strings, the summing-node common mode and the tail current had a gain near 3.
+- Fix: the tails are long-channel (L = 2 um) units fed from their own reference (VBT), and every loop is broken at a small output resistor that all of them pass through.
+
+## Input pair in triode at full scale
+- Symptom: at full scale at ss_hot and ss_cold the output common mode rose 0.13 V and the input pair left saturation.
+- Cause: the tail current grew 1.85 times, past the range of the CMFB.
+- Fix: the same long-channel tails.
+
+## Dead operating point at ss_cold
+- Symptom: the DC solution at ss_cold had both outputs low, the clamps pulling the summing nodes below the pair's threshold, and the loads off.
+- Cause: nothing forced current into the first stage once the clamps held the summing nodes down.
+- Fix: 1.25 uA pull-downs on the first-stage outputs.
+
+## Common-mode phase margin of 37 to 42 degrees
+- Symptom: too little common-mode margin with the arrays on.
+- Cause: the arrays' top plates move VMID, which fed the CMFB reference.
+- Fix: an RC filter on the reference inside each driver, and source degeneration of the CMFB pair.
+
+## Clamped high-gain loop at 48 degrees
+- Symptom: 48 degrees of differential margin at tt (57 at ff_cold) with the clamp conducting at full scale.
+- Cause: the clamp raises the feedback factor towards 0.9, and the loop was compensated for 0.2.
+- Fix: a nulling resistor near 2 kOhm, Cc from 0.5 to 0.7 pF and larger tails. The worst margin is now 61.7 degrees, at full scale.
+
+## Group-delay skew at ss_cold
+- Symptom: the high-gain path lagged the unity path by up to 1 ns at ss_cold.
+- Cause: not found. The high-gain delay rises by about 0.9 ns at ss_cold against 0.3 ns for the unity path.
+- Fix: a 7.7 % larger unity Cc, which reduces the skew but does not remove it. The row stays open.
+
+## PMOS headroom at 1.62 V
+- Symptom: long-channel PMOS devices needed 1.4 V of source-gate voltage.
+- Cause: standard-threshold PMOS at long L, with 1.62 V of supply.
+- Fix: LVT devices or larger W/L.
+
+## High-gain recovery from a ramp out of overload
+- Symptom: in the settle bench, a 5 V/us ramp out of full-scale overload, landing at 45 LSB at the sampling instant, is 23 mV (tt) to 58 mV (ss_hot) off its linear response. Both steps out of overload settle to 0.15 mV.
+- Cause: the clamp releases only about 22 ns before that sample, and its knee is soft, so the loop has too little time to build its ramp lag. Even a hard clamp at 0.5 V a side leaves about 6 mV with the 7 ns loop time constant at tt.
+- Fix: none yet. The hg_settling row stays open with its figure.
+
+## A 1 LSB decision reversed in the channel
+- Symptom: at tt the unity conversion of -49.5 LSB read -48, two codes off. The top plates held -3.4 mV before the decision, the comparator answered positive, and the same comparator on its own bench decided such inputs correctly.
+- Cause: numerical, not the circuit. At the default relative tolerance of 1e-3 the StrongARM's regeneration inside the channel was not resolved: the correct side led by 80 mV 1.5 ns into the evaluation and had lost by 2 ns. Gear integration mended that decision but reversed others at ss_cold (4.25 LSB there).
+- Fix: `.options reltol=1e-4` in the channel and settle decks. The trapezoidal and Gear methods then give the same eight words at tt and ss_cold (worst 0.75 and 0.69 LSB), at about twice the run time.
