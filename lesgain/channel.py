@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import waves
-from .data import MeasurementError, figure, read_table, run_folder
+from .data import MeasurementError, figure, post, read_table, run_folder
 
 PERIOD = 1 / 28e6
 CYCLES = 14
@@ -66,7 +66,7 @@ def measure(table):
     return samples, errors, power
 
 
-def main():
+def report():
     table = read_table(run_folder() / "channel.txt", ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "power", *WORD_COLUMNS])
     samples, errors, power = measure(table)
     for (x, word, gain), error in zip(samples, errors):
@@ -77,8 +77,9 @@ def main():
     figure("power_mw", power * 1e3)
 
 
+def main():
+    return post("channel", report)
+
+
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"channel: {error}")
+    sys.exit(main())

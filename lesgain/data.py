@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 import os
 from pathlib import Path
 
@@ -45,6 +46,16 @@ def read_table(path, columns):
             raise MeasurementError(f"{path} has no column {name}; it has {header}")
         table[name] = values[:, header.index(name.lower())]
     return table
+
+
+def post(name, report):
+    """Run a post script's report, which prints its figures; 1 with the reason on stderr if it can't."""
+    try:
+        report()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def figure(name, value):

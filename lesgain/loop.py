@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from lesgain.data import MeasurementError, figure, read_table, run_folder
+from lesgain.data import MeasurementError, figure, post, read_table, run_folder
 
 LOOPS = {
     "pm_hg_deg": ["hgdm"],
@@ -76,15 +76,13 @@ def margins(folder):
     return results
 
 
+def report():
+    for name, value in margins(run_folder()).items():
+        figure(name, value)
+
+
 def main():
-    try:
-        results = margins(run_folder())
-        for name, value in results.items():
-            figure(name, value)
-    except MeasurementError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("loop", report)
 
 
 if __name__ == "__main__":

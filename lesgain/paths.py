@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from lesgain.data import MeasurementError, figure, read_table, run_folder
+from lesgain.data import MeasurementError, figure, post, read_table, run_folder
 
 FULL_SCALE = 0.8
 NOMINAL_RATIO = 3.92
@@ -68,15 +68,13 @@ def measure(folder):
     }
 
 
+def report():
+    for name, value in measure(run_folder()).items():
+        figure(name, value)
+
+
 def main():
-    try:
-        results = measure(run_folder())
-        for name, value in results.items():
-            figure(name, value)
-    except MeasurementError as error:
-        print(f"paths: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("paths", report)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import waves
 from .channel import PERIOD, WORD_COLUMNS
-from .data import MeasurementError, figure, read_table, run_folder
+from .data import MeasurementError, figure, post, read_table, run_folder
 
 SCHEDULE = (
     "warm-up",
@@ -86,7 +86,7 @@ def measure(table):
     return errors, full_scale_errors(full), input_kink(pin, source), full
 
 
-def main():
+def report():
     columns = ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "srcp", "srcn", "hgp", "hgn", *WORD_COLUMNS]
     errors, full_errors, kink, full = measure(read_table(run_folder() / "settle.txt", columns))
     for name, value in errors.items():
@@ -98,8 +98,9 @@ def main():
     figure("input_kink_mv", kink * 1e3)
 
 
+def main():
+    return post("settle", report)
+
+
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"settle: {error}")
+    sys.exit(main())

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from lesgain.data import MeasurementError, figure, read_table, run_folder
+from lesgain.data import MeasurementError, figure, post, read_table, run_folder
 
 SIGNALS = ["vmid", "vbn", "vbt", "vcln", "vclp", "hgcm", "unitycm"]
 BAND = 0.01
@@ -41,13 +41,12 @@ def measure(folder):
     return max(settle_time(time, table[name], start, name) for name in SIGNALS) * 1e6
 
 
+def report():
+    figure("settle_us", measure(run_folder()))
+
+
 def main():
-    try:
-        figure("settle_us", measure(run_folder()))
-    except MeasurementError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("startup", report)
 
 
 if __name__ == "__main__":

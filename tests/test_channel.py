@@ -104,5 +104,4 @@ def test_missing_and_garbled_tables_fail(tmp_path):
 
 def test_main_exits_non_zero_without_a_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasurementError):
-        channel.main()
+    assert channel.main() != 0
