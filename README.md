@@ -23,7 +23,7 @@ All figures are simulated on the schematic netlists, with junction areas and est
 | power | <= 6 mW | 3.18 mW | tt | met |
 | gain_ratio | <= 1.5 % | 1.44 % | ss_hot, 20 samples | met |
 | delay_skew | <= 0.5 ns | 0.92 ns | ss_cold sample 7 (13 of 80 samples outside) | open |
-| hg_settling | <= 3.1 mV | 57.3 mV | ss_hot, ramp out of overload | open |
+| hg_settling | <= 3.1 mV | 57.3 mV | ss_hot, ramp out of overload (relative tolerance 1e-3) | open |
 | stability_hg | >= 60 deg | 61.7 deg | ss_cold, clamped at full scale | met |
 | stability_unity | >= 60 deg | 91.5 deg | ss_hot | met |
 | stability_cm | >= 45 deg | 50.1 deg | ss_cold | met |
@@ -80,7 +80,7 @@ The unity words run about 1 % low, which is the unity driver's finite loop gain 
 | lesgain_comparator | PMOS-input StrongARM, NAND latch, input multiplexer with the short on the way to the high-gain array only | 54 |
 | lesgain_shifter | Cross-coupled level shifter, six in the channel | 8 |
 
-The channel holds 494 MOSFETs, with four kit buffers on CLK, RST_N and MODE. The logic (rtl/lesgain_logic.sv) synthesises to 255 sky130_fd_sc_hd cells with no latch.
+The channel holds 484 MOSFET instances of its own (several drivers' devices carry m=), and four kit buffers on CLK, RST_N and MODE. The logic (rtl/lesgain_logic.sv) synthesises to 255 sky130_fd_sc_hd cells with no latch.
 
 ## Building and testing
 
