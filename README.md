@@ -14,16 +14,16 @@ The channel is spice/lesgain.spice. Every analog block is a hand-written transis
 
 ## Results
 
-All figures are simulated on the schematic netlists, with junction areas and estimated wire loads and no extracted layout. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner. The paths, loop and startup figures come from a whole `signoff run signoff/lesgain.toml` (signoff 1.6c). The channel figures at tt and ss_cold come from ngspice runs of the committed channel deck, at the relative tolerance of 1e-4 that it now sets (doc/failures.md). The settle figures and the channel's power come from `signoff sim` runs of the same benches at the earlier tolerance of 1e-3.
+All figures come from the CI run of commit bab4cb5 (`bash .ci/run` on a clean clone, `signoff run signoff/lesgain.toml` with signoff 1.6c), simulated on the schematic netlists with junction areas and estimated wire loads and no extracted layout. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | levels_typical | <= 1.5 LSB | 0.75 LSB | tt | met |
-| levels | <= 3 LSB | 0.75 LSB at tt, 0.69 LSB at ss_cold; ss_hot and ff_cold in the CI run | tt | met at tt and ss_cold |
+| levels | <= 3 LSB | 1.00 LSB | ff_cold | met |
 | power | <= 6 mW | 3.18 mW | tt | met |
 | gain_ratio | <= 1.5 % | 1.44 % | ss_hot, 20 samples | met |
 | delay_skew | <= 0.5 ns | 0.92 ns | ss_cold sample 7 (13 of 80 samples outside) | open |
-| hg_settling | <= 3.1 mV | 57.3 mV | ss_hot, ramp out of overload (relative tolerance 1e-3) | open |
+| hg_settling | <= 3.1 mV | 57.7 mV | ss_hot, ramp out of overload | open |
 | stability_hg | >= 60 deg | 61.7 deg | ss_cold, clamped at full scale | met |
 | stability_unity | >= 60 deg | 91.5 deg | ss_hot | met |
 | stability_cm | >= 45 deg | 50.1 deg | ss_cold | met |
@@ -32,11 +32,11 @@ All figures are simulated on the schematic netlists, with junction areas and est
 | edr_gain, sub_adc_sndr, model_agreement | | | | model not built |
 | logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | | | | not built |
 
-Both steps out of full-scale overload settle to within 0.15 mV at every corner (settle bench, signoff sim at each corner before the tolerance change). The miss in hg_settling is the ramp out of overload, which leaves the clamp about 22 ns before the sample (doc/failures.md). The full list of open items, with their figures, is signoff/pending.
+Both steps out of full-scale overload settle to within 0.15 mV at every corner (settle bench, `signoff sim` at each corner before the decks moved to a relative tolerance of 1e-4). The miss in hg_settling is the ramp out of overload, which leaves the clamp about 22 ns before the sample (doc/failures.md). The full list of open items, with their figures, is signoff/pending.
 
 ### The eight held levels at typical
 
-From an ngspice run at tt of the channel deck as committed (relative tolerance 1e-4), with extra nodes saved for diagnosis. Levels are placed at code centres 3 and 8 LSB either side of the switch point, and x is the pin voltage at the sampling instant. The error is on the 9-bit scale, after each path's mean offset over its own four samples is removed.
+From the channel bench of the same run at tt. Levels are placed at code centres 3 and 8 LSB either side of the switch point, and x is the pin voltage at the sampling instant. The error is on the 9-bit scale, after each path's mean offset over its own four samples is removed.
 
 | x at the pins (LSB) | WORD | GAIN | ideal WORD | error (LSB) |
 |---|---|---|---|---|
@@ -97,17 +97,17 @@ The Python packages are in requirements.txt. `.ci/run` installs them, prints sig
 
 ### Run times
 
-Wall time of each run in the full sign-off run (8 cores shared by all runs), at the earlier tolerance of 1e-3 for channel and settle:
+Wall time of each run in the CI run above (8 cores shared by all runs):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| channel | 387 s | 340 s | 359 s | 491 s |
-| settle | 470 s | 427 s | 458 s | 635 s |
-| loop | 339 s | 201 s | 680 s | 377 s |
-| startup | 80 s | 84 s | 77 s | 76 s |
-| paths, 20 samples in all | 2446 s | 721 s | 4166 s | 3624 s |
+| channel | 661 s | 630 s | 671 s | 710 s |
+| settle | 814 s | 779 s | 843 s | 891 s |
+| loop | 297 s | 162 s | 615 s | 354 s |
+| startup | 64 s | 75 s | 69 s | 67 s |
+| paths, 20 samples in all | 2058 s | 682 s | 3832 s | 2832 s |
 
-The whole run took 38 minutes on 8 cores (252 CPU-minutes), against an aim of 30 minutes. The paths bench takes most of it, because every DC point of its mismatch samples converges only by source stepping. The channel and settle runs above were made before their decks moved to a relative tolerance of 1e-4, which about doubles their time.
+The whole of .ci/run took 40 minutes 45 seconds (283 CPU-minutes), against an aim of 30 minutes. The paths bench takes most of it, because every DC point of its mismatch samples converges only by source stepping, and the channel and settle decks run at a relative tolerance of 1e-4.
 
 ## Documents
 
