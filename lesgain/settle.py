@@ -71,13 +71,12 @@ def measure(table):
         raise MeasurementError(f"{len(conversions)} conversions with a word, where the schedule has {len(SCHEDULE)}")
     instants = dict(zip(SCHEDULE, (instant for instant, _, _ in conversions)))
 
-    def at(positive, negative):
-        differential = table[positive] - table[negative]
+    def at(differential):
         return {name: float(waves.value_at(table["time"], differential, instant)) for name, instant in instants.items()}
 
-    pin, output, source = at("inp", "inn"), at("hgp", "hgn"), at("srcp", "srcn")
-    differential = table["inp"] - table["inn"]
-    slopes = [slope(table["time"], differential, instants[name]) for name in ("ramp_overload", "ramp_zero")]
+    pin_differential = table["inp"] - table["inn"]
+    pin, output, source = at(pin_differential), at(table["hgp"] - table["hgn"]), at(table["srcp"] - table["srcn"])
+    slopes = [slope(table["time"], pin_differential, instants[name]) for name in ("ramp_overload", "ramp_zero")]
     if abs(slopes[1]) < 1e5:
         raise MeasurementError("the reference ramp is not ramping at its sampling instant")
     errors = settling_errors(pin, output, slopes[0] / slopes[1])
