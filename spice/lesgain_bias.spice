@@ -12,7 +12,7 @@ xmp0 VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2
 
 * long-channel reference for the first-stage tails
 xmpt VBT VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-xmnt VBT VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 tail units, 1.25 uA each
+xmnt VBT VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=16 m=16  $ 16 tail units, 1.25 uA each
 
 * VMID and the clamp taps, AVDD/2 +- 8/34 AVDD
 xrtop1 AVDD top1 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
