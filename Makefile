@@ -6,16 +6,32 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic netlists test pytest signoff pending clean
+.PHONY: all channel logic netlists setup test pytest signoff pending clean
 
 all: channel
 
-channel: logic
-	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
+# python packages of the measurement scripts, installed once
+SETUP_STAMP := build/setup.stamp
+
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP): requirements.txt
+	mkdir -p $(dir $@)
+	python3 -m pip install --quiet -r requirements.txt
+	touch $@
+
+CHANNEL_OUT := build/channel-$(CORNER)
+
+channel: logic setup
+	@echo "== channel bench at $(CORNER): the whole channel in ngspice with the logic in d_cosim, a few minutes on one core"
+	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --out $(CHANNEL_OUT)
+	@echo "== the eight held levels"
+	@SIGNOFF_DIR=$(CHANNEL_OUT)/spec/channel/$(CORNER) python3 -m lesgain.channel
 
 logic: $(LOGIC_VVP)
 
 $(LOGIC_VVP): $(LOGIC_SOURCES)
+	@echo "== logic for d_cosim"
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s lesgain_cosim -o $@ $(LOGIC_SOURCES)
 
@@ -24,7 +40,7 @@ netlists:
 
 test: pytest signoff
 
-pytest:
+pytest: setup
 	python3 -m pytest -q tests
 
 # every configuration, whole; an open row stands in signoff/pending

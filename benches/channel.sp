@@ -8,7 +8,7 @@ lesgain channel: eight held levels around the switch point at one corner
 .include ../spice/lesgain.spice
 
 * levels in LSB, at code centres 3 and 8 LSB either side of the 46 LSB switch point
-.param tclk=35.714n tsample={14*tclk} tfirst=10n edge=1n lsb={1.66/512} vcm=0.9
+.param tclk=35.714n tsample={14*tclk} tfirst={10n+2*tclk} edge=1n lsb={1.66/512} vcm=0.9
 .param l1=38.5 l2=-43.5 l3=49.5 l4=-54.5 l5=43.5 l6=-38.5 l7=54.5 l8=-49.5
 * the source is raised by the pin divider of 50 ohm against both drivers' input resistors in parallel
 .param rpin=977 kpin={1+50/rpin}
@@ -46,7 +46,8 @@ rsrcp srcp inp 50
 rsrcn srcn inn 50
 
 * clock, reset and mode through 50 ohm
-vclk clksrc 0 pulse(0 {dvdd} {tfirst-0.25n} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* two extra cycles ahead of the first sample, for the reset synchroniser
+vclk clksrc 0 pulse(0 {dvdd} {tfirst-0.25n-2*tclk} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clksrc clk 50
 vrst rstsrc 0 pwl(0 0 4n 0 4.5n {dvdd})
 rrst rstsrc rst_n 50
@@ -79,7 +80,7 @@ cword0 word0 0 5f
 save v(xdut.track) v(valid) v(gain) v(dvdd) v(avdd) v(inp) v(inn) v(ibias) v(vref)
 + v(word10) v(word9) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 + i(vavdd) i(vdvdd) i(vvref) i(vibias)
-tran 0.1n 4.68u 0 1n
+tran 0.1n 4.76u 0 1n
 let track = v(xdut.track)
 let power = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - 0.83*i(vvref) + v(ibias)*i(vibias)
 set wr_singlescale

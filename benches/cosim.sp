@@ -2,13 +2,14 @@ lesgain logic under co-simulation with a stand-in comparator
 
 .param dvdd=1.8
 .param tclk={1/28e6}
-.param tstart=10n
+.param tstart={10n+2*tclk}
 .options num_threads=1
 
 .include ../spice/lesgain_logic.spice
 
 * clock and reset
-vclk clk_source 0 pulse(0 {dvdd} {tstart-0.25n} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* two extra cycles ahead of the first sample, for the reset synchroniser
+vclk clk_source 0 pulse(0 {dvdd} {tstart-0.25n-2*tclk} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk 50
 cclk clk 0 20f
 vrst rst_n 0 pwl(0 0 4n 0 4.5n {dvdd})

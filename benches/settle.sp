@@ -7,7 +7,7 @@ lesgain settle: high-gain recovery from full-scale overload, and full-scale code
 
 .include ../spice/lesgain.spice
 
-.param tclk=35.714n tsample={14*tclk} tfirst=10n edge=1n lsb={1.66/512} vcm=0.9
+.param tclk=35.714n tsample={14*tclk} tfirst={10n+2*tclk} edge=1n lsb={1.66/512} vcm=0.9
 .param rpin=977 kpin={1+50/rpin}
 * full scale, the 45 LSB level just under the switch point, and the 5 V/us ramp out of overload
 .param full={kpin*0.8/2} near={kpin*45*lsb/2} slope={kpin*5e6/2} tramp={(full-near)/slope}
@@ -44,7 +44,8 @@ vsrcn srcn 0 pwl(0 {vcm}
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
-vclk clksrc 0 pulse(0 {dvdd} {tfirst-0.25n} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* two extra cycles ahead of the first sample, for the reset synchroniser
+vclk clksrc 0 pulse(0 {dvdd} {tfirst-0.25n-2*tclk} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clksrc clk 50
 vrst rstsrc 0 pwl(0 0 4n 0 4.5n {dvdd})
 rrst rstsrc rst_n 50
@@ -75,7 +76,7 @@ cword0 word0 0 5f
 .control
 save v(xdut.track) v(valid) v(gain) v(dvdd) v(inp) v(inn) v(srcp) v(srcn) v(xdut.outhp) v(xdut.outhn)
 + v(word10) v(word9) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
-tran 0.1n 5.1u 0 1n
+tran 0.1n 5.18u 0 1n
 let track = v(xdut.track)
 let hgp = v(xdut.outhp)
 let hgn = v(xdut.outhn)

@@ -20,6 +20,8 @@ module lesgain_logic (
 
     localparam logic [3:0] LAST = 4'd13;
 
+    logic [1:0] reset_sync;
+    logic       reset_n;
     logic [3:0] cycle;
     logic [1:0] mode_meta, mode_sync, mode_held;
     logic       sign, high, cmp_en;
@@ -43,9 +45,19 @@ module lesgain_logic (
     // cannot glitch. An asynchronous reset may still cut a decision short.
     assign clkc = ~clk & cmp_en;
 
-    // cycle counter
+    // reset asserts at once and releases two rising edges later, so every
+    // flop below leaves reset on the same cycle
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // cycle counter
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
             cycle <= LAST;
         else if (cycle == LAST)
             cycle <= '0;
@@ -53,8 +65,8 @@ module lesgain_logic (
             cycle <= cycle + 4'd1;
 
     // mode synchroniser and capture
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             mode_meta <= '0;
             mode_sync <= '0;
             mode_held <= '0;
@@ -66,8 +78,8 @@ module lesgain_logic (
         end
 
     // sequence and switching
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             track  <= 1'b1;
             cmp_en <= 1'b0;
             en_u   <= 1'b0;
@@ -130,8 +142,8 @@ module lesgain_logic (
         end
 
     // results, registered on entry to cycle 0
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             code  <= '0;
             gain  <= 1'b0;
             word  <= '0;
