@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic netlists setup test pytest signoff pending clean
+.PHONY: all channel logic netlists setup test pytest signoff pending crossings clean
 
 all: channel
 
@@ -56,3 +56,21 @@ pending:
 
 clean:
 	rm -rf build
+
+# the specification's crossings, outside CI; every bench's figures land in build/crossings/log.txt
+CROSSING_BENCHES := comparator cdac sampler shifter driver startup
+CROSSINGS := "signoff/lesgain.toml --corner ss_cold --at dvdd=1.6" \
+	"signoff/lesgain.toml --corner ff_cold --at temp=105 --at vdd=1.62" \
+	"crossings/passives.toml --corner ss_passives_low" \
+	"crossings/passives.toml --corner ff_passives_high"
+
+crossings: logic setup
+	mkdir -p build/crossings
+	@git rev-parse --short HEAD > build/crossings/log.txt
+	@index=0; for crossing in $(CROSSINGS); do \
+		index=$$((index + 1)); \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "== $$crossing: $$bench" | tee -a build/crossings/log.txt; \
+			$(SIGNOFF) sim $$crossing $$bench --out build/crossings/$$index-$$bench 2>&1 | tee -a build/crossings/log.txt; \
+		done; \
+	done

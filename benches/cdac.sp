@@ -87,7 +87,9 @@ let settle_msb_mv = 1e3*(d_msb_17-d_msb_end)
 let settle_x6_mv = 1e3*(d_x6_17-d_x6_end)
 let settle_y5_mv = 1e3*(d_y5_17-d_y5_end)
 let hold_drift_mv = 1e3*(d_hold-d_ref)
-print start_diff_mv msb_step_mv settle_start_mv settle_msb_mv settle_x6_mv settle_y5_mv hold_drift_mv
+* one lsb is 1.66 V / 512
+let hold_drift_lsb = hold_drift_mv/3.2422
+print start_diff_mv msb_step_mv settle_start_mv settle_msb_mv settle_x6_mv settle_y5_mv hold_drift_mv hold_drift_lsb
 .endc
 
 .end
