@@ -1,0 +1,793 @@
+import sys
+import math
+import os
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+RPM = (86, 20)
+CAPM = (89, 44)
+BOUNDARY = (235, 4)
+
+GRID = 0.005
+STRAP = 0.26
+TRACK = 0.4
+TRACK_PITCH = 0.7
+TRUNK = 0.6
+TRUNK_PITCH = 1.2
+DEVICE_GAP = 1.2
+UNIT_GAP = 0.8
+STRIP_GAP = 0.5
+HEAD = 2.08
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    def __init__(self, layout, cell, dx=0.0, dy=0.0):
+        self.layout = layout
+        self.cell = cell
+        self.dx = dx
+        self.dy = dy
+        self.pins = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        x1, x2 = sorted((snap(x1 + self.dx), snap(x2 + self.dx)))
+        y1, y2 = sorted((snap(y1 + self.dy), snap(y2 + self.dy)))
+        self.cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        # a centred array of square cuts inside the given box
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def pin(self, net, x, y):
+        # a met1 strap will run from (x, y) up to the channel above the row
+        self.pins.append((net, snap(x + self.dx), snap(y + self.dy)))
+
+    def label(self, text, x, y):
+        index = self.layout.layer(*MET3_LABEL)
+        self.cell.shapes(index).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+# fet
+def diffusion_columns(devices, order):
+    # each finger takes the column its neighbour left free, or opens a new island
+    fingers = []
+    previous = None
+    for index, name in enumerate(order):
+        device = devices[name]
+        if previous == device["s"]:
+            left, right = device["s"], device["d"]
+        elif previous == device["d"]:
+            left, right = device["d"], device["s"]
+        else:
+            following = devices[order[index + 1]] if index + 1 < len(order) else None
+            if following and device["s"] not in (following["s"], following["d"]) \
+                    and device["d"] in (following["s"], following["d"]):
+                left, right = device["s"], device["d"]
+            else:
+                left, right = device["d"], device["s"]
+            previous = None
+        fingers.append({"name": name, "gate": device["g"], "left": left,
+                        "right": right, "break": previous is None})
+        previous = right
+    return fingers
+
+
+def common_centroid(counts):
+    # even counts split across both halves, odd leftovers meet in the middle
+    half = {name: count // 2 for name, count in counts.items()}
+    total = sum(half.values())
+    placed = {name: 0 for name in counts}
+    sequence = []
+    for step in range(total):
+        best = max((name for name in half if placed[name] < half[name]),
+                   key=lambda name: (half[name] * (step + 1) / total - placed[name], half[name]))
+        placed[best] += 1
+        sequence.append(best)
+    centre = [name for name, count in counts.items() if count % 2]
+    return sequence + centre + sequence[::-1]
+
+
+def finger_order(devices, names):
+    # fingers go in pairs that share a drain, single fingers close the ends
+    pairs = {name: devices[name]["fingers"] // 2 for name in names}
+    singles = [name for name in names if devices[name]["fingers"] % 2]
+    order = []
+    for name in common_centroid(pairs):
+        order += [name, name]
+    return singles[0::2] + order + singles[1::2][::-1]
+
+
+def draw_fet_group(sheet, kind, finger_width, length, fingers):
+    nmos = kind.startswith("nfet")
+    diff_bottom = 2.1
+    diff_top = diff_bottom + finger_width
+    column = 0.29
+    gate_nets = []
+    for finger in fingers:
+        if finger["gate"] not in gate_nets:
+            gate_nets.append(finger["gate"])
+    if len(gate_nets) > 2:
+        raise ValueError("a fet group takes two gate nets at most")
+    top_gate = gate_nets[0]
+    bottom_gate = gate_nets[1] if len(gate_nets) > 1 else None
+
+    # columns and gates along x
+    x = 0.9
+    islands = []
+    gates = []
+    columns = []
+    for finger in fingers:
+        if finger["break"]:
+            if islands:
+                x += 0.4
+            islands.append([x, None])
+            columns.append((x, finger["left"]))
+            x += column
+        gates.append((x, finger["gate"]))
+        x += length
+        columns.append((x, finger["right"]))
+        x += column
+        islands[-1][1] = x
+    width = x + 0.9
+
+    for left, right in islands:
+        sheet.box(DIFF, left, diff_bottom, right, diff_top)
+
+    # source and drain columns
+    licon_count = max(1, int((finger_width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    for left, net in columns:
+        centre = left + column / 2
+        span_bottom = diff_bottom + (finger_width - (licon_count - 1) * 0.34 - 0.17) / 2
+        for index in range(licon_count):
+            y = span_bottom + index * 0.34
+            sheet.box(LICON, centre - 0.085, y, centre + 0.085, y + 0.17)
+        li_top = span_bottom + (licon_count - 1) * 0.34 + 0.17
+        sheet.box(LI, centre - 0.085, span_bottom - 0.08, centre + 0.085, li_top + 0.08)
+        sheet.cuts(MCON, centre - 0.085, span_bottom - 0.08, centre + 0.085, li_top + 0.08, 0.17, 0.19)
+        sheet.box(MET1, centre - STRAP / 2, span_bottom - 0.14, centre + STRAP / 2, li_top + 0.14)
+        sheet.pin(net, centre, span_bottom - 0.14)
+
+    # gates and their bars
+    bar_top_y = diff_top + 0.35
+    bar_bottom_y = diff_bottom - 0.35 - 0.45
+    for gate_x, net in gates:
+        y1 = bar_bottom_y if net == bottom_gate else diff_bottom - 0.13
+        y2 = bar_top_y + 0.45 if net == top_gate else diff_top + 0.13
+        sheet.box(POLY, gate_x, y1, gate_x + length, y2)
+    for net, bar_y, side in ((top_gate, bar_top_y, "right"), (bottom_gate, bar_bottom_y, "left")):
+        if net is None:
+            continue
+        xs = [gate_x for gate_x, gate_net in gates if gate_net == net]
+        first, last = xs[0], xs[-1] + length
+        sheet.box(POLY, first - 0.1, bar_y, last + 0.1, bar_y + 0.45)
+        centre_y = bar_y + 0.225
+        for gate_x in xs:
+            centre = gate_x + length / 2
+            sheet.box(LICON, centre - 0.085, centre_y - 0.085, centre + 0.085, centre_y + 0.085)
+        sheet.box(NPC, first - 0.2, centre_y - 0.185, last + 0.2, centre_y + 0.185)
+        if side == "right":
+            pad = islands[-1][1] + 0.25
+            sheet.box(LI, xs[0] + length / 2 - 0.165, centre_y - 0.085, pad + 0.26, centre_y + 0.085)
+        else:
+            pad = islands[0][0] - 0.51
+            sheet.box(LI, pad, centre_y - 0.085, xs[-1] + length / 2 + 0.165, centre_y + 0.085)
+        sheet.box(MCON, pad + 0.045, centre_y - 0.085, pad + 0.215, centre_y + 0.085)
+        sheet.box(MET1, pad, centre_y - 0.145, pad + STRAP, centre_y + 0.145)
+        sheet.pin(net, pad + STRAP / 2, centre_y - 0.145)
+
+    implant = NSDM if nmos else PSDM
+    sheet.box(implant, islands[0][0] - 0.125, diff_bottom - 0.125, islands[-1][1] + 0.125, diff_top + 0.125)
+    if "lvt" in kind:
+        sheet.box(LVTN, islands[0][0] - 0.18, diff_bottom - 0.18, islands[-1][1] + 0.18, diff_top + 0.18)
+    return width, bar_top_y + 0.45 + 0.3
+
+
+# res_high_po strip unit
+def draw_res_unit(sheet, width, length, strips, top_net, bottom_net):
+    body_bottom = HEAD
+    body_top = HEAD + length
+    poly_top = body_top + HEAD
+    pitch = width + STRIP_GAP
+    licon_columns = max(1, int((width - 0.05) / 0.71 + 1e-6))
+    for strip in range(strips):
+        left = strip * pitch
+        right = left + width
+        sheet.box(POLY, left, 0, right, poly_top)
+        sheet.box(POLYRES, left, body_bottom, right, body_top)
+        span = (licon_columns - 1) * 0.71 + 0.19
+        first = left + (width - span) / 2
+        for head_bottom, head_top, licon_y in ((0, body_bottom + 0.08, 0.08),
+                                               (body_top - 0.08, poly_top, body_top)):
+            for column in range(licon_columns):
+                x = first + column * 0.71
+                sheet.box(LICON, x, licon_y, x + 0.19, licon_y + 2.0)
+            sheet.box(LI, left, head_bottom, right, head_top)
+            met1_bottom = head_bottom + 0.055
+            met1_top = head_top - 0.06
+            sheet.box(MET1, left + 0.02, met1_bottom, right - 0.02, met1_top)
+            sheet.cuts(MCON, left + 0.08, met1_bottom + 0.06, right - 0.08, met1_top - 0.06, 0.17, 0.19)
+    last_right = (strips - 1) * pitch + width
+    # parallel strips share both heads
+    if strips > 1:
+        sheet.box(MET1, 0.02, 0.055, last_right - 0.02, 1.0)
+        sheet.box(MET1, 0.02, poly_top - 1.0, last_right - 0.02, poly_top - 0.06)
+    # bottom head strap runs up the gap on the right
+    strap_x = last_right + UNIT_GAP / 2
+    sheet.box(MET1, last_right - 0.5, 0.055, strap_x + STRAP / 2, 1.0)
+    sheet.pin(bottom_net, strap_x, 0.055)
+    sheet.pin(top_net, width / 2, poly_top - 1.0)
+    return last_right + UNIT_GAP, poly_top
+
+
+# cap_mim_m3_1
+def draw_mim(sheet, width, length, top_net, bottom_net):
+    plate_top = length + 0.4 + 1.4
+    sheet.box(MET3, 0, 0, width + 0.4, plate_top)
+    sheet.box(CAPM, 0.2, 0.2, 0.2 + width, 0.2 + length)
+    sheet.cuts(VIA3, 0.6, 0.6, width - 0.2, length - 0.2, 0.2, 0.2)
+    sheet.box(MET4, 0.395, 0.395, width + 0.005, length + 0.005)
+
+    # top plate out to the right, onto its own met3
+    island = width + 0.2 + 1.5
+    neck = min(1.0, length - 0.39)
+    sheet.box(MET4, width - 0.5, 0.395, island + 1.0, 0.395 + max(neck, 1.0))
+    sheet.box(MET3, island, 0.395, island + 1.0, 1.395)
+    sheet.cuts(VIA3, island + 0.1, 0.495, island + 0.9, 1.295, 0.2, 0.2)
+    sheet.box(MET2, island, -1.0, island + 1.0, 1.395)
+    sheet.cuts(VIA2, island + 0.15, 0.545, island + 0.85, 1.245, 0.2, 0.2)
+    sheet.box(VIA1, island + 0.425, -0.8, island + 0.575, -0.65)
+    sheet.box(MET1, island + 0.37, -0.885, island + 0.63, -0.565)
+    sheet.pin(top_net, island + 0.5, -0.885)
+
+    # bottom plate from the met3 above the capm
+    via_y = length + 0.2 + 0.8
+    sheet.box(MET2, 0.2, via_y - 0.2, 1.4, via_y + 0.8)
+    sheet.cuts(VIA2, 0.3, via_y, 1.3, via_y + 0.6, 0.2, 0.2)
+    sheet.box(VIA1, 0.675, via_y - 0.125, 0.825, via_y + 0.025)
+    sheet.box(MET1, 0.62, via_y - 0.21, 0.88, via_y + 0.11)
+    sheet.pin(bottom_net, 0.75, via_y - 0.21)
+    return island + 1.0 + 2.0, plate_top
+
+
+# rows, channels, trunks and rings
+def fet_table(rows):
+    devices = {}
+    for name, kind, w, l, nf, units, d, g, s, b in rows:
+        devices[name] = {"kind": kind, "w": w, "l": l, "nf": nf, "fingers": nf * units,
+                         "finger_width": snap(w / nf), "d": d, "g": g, "s": s, "b": b}
+    return devices
+
+
+def res_units(rows, longest=12.0):
+    # long resistors are cut into equal series pieces, each piece one unit
+    units = {}
+    for name, w, l, strips, a, b in rows:
+        pieces = max(1, math.ceil(l / longest - 1e-9))
+        while abs(snap(l / pieces) * pieces - l) > 1e-6:
+            pieces += 1
+        nets = [a] + [f"{name}_{index}" for index in range(1, pieces)] + [b]
+        units[name] = [(w, snap(l / pieces), strips, nets[index], nets[index + 1])
+                       for index in range(pieces)]
+    return units
+
+
+class Block:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.rows = []
+        self.parts = 0
+
+    def child(self):
+        self.parts += 1
+        return self.layout.create_cell(f"{self.name}_part{self.parts}")
+
+    def fet_row(self, devices, groups):
+        items = []
+        kind = devices[groups[0][0]]["kind"]
+        for names in groups:
+            first = devices[names[0]]
+            order = finger_order(devices, names)
+            fingers = diffusion_columns(devices, order)
+            sheet = Sheet(self.layout, self.child())
+            width, height = draw_fet_group(sheet, first["kind"], first["finger_width"], first["l"], fingers)
+            items.append((sheet, width, height))
+        self.rows.append(("pfet" if kind.startswith("pfet") else "nfet", items))
+
+    def res_row(self, sequence, dummy_width):
+        items = []
+        for width, length, strips, top_net, bottom_net in sequence:
+            sheet = Sheet(self.layout, self.child())
+            pitch, height = draw_res_unit(sheet, width, length, strips, top_net, bottom_net)
+            items.append((sheet, pitch, height))
+        dummy = (dummy_width, max(item[2] for item in items) - 2 * HEAD, 1, "AVSS", "AVSS")
+        for end in (0, len(items) + 1):
+            sheet = Sheet(self.layout, self.child())
+            pitch, height = draw_res_unit(sheet, *dummy)
+            items.insert(end, (sheet, pitch, height))
+        self.rows.append(("res", items))
+
+    def mim_row(self, caps):
+        items = []
+        for width, length, top_net, bottom_net in caps:
+            sheet = Sheet(self.layout, self.child(), dy=1.2)
+            pitch, height = draw_mim(sheet, width, length, top_net, bottom_net)
+            items.append((sheet, pitch, height + 1.2))
+        self.rows.append(("mim", items))
+
+    def build(self, path):
+        top = self.top
+        sheet = Sheet(self.layout, top)
+
+        # x placement inside each row
+        placed = []
+        for kind, items in self.rows:
+            x = 1.0 if kind in ("nfet", "pfet") else 0.0
+            entries = []
+            for item_sheet, width, height in items:
+                entries.append((item_sheet, x, height))
+                x += width + (DEVICE_GAP if kind in ("nfet", "pfet", "mim") else 0.0)
+            placed.append((kind, entries, x, max(entry[2] for entry in entries)))
+
+        # channel contents, before the trunk column is known
+        channel_pins = []
+        for kind, entries, row_width, row_height in placed:
+            pins = []
+            for item_sheet, x, height in entries:
+                pins += [(net, x + px, py) for net, px, py in item_sheet.pins]
+            if kind in ("nfet", "pfet"):
+                pins.append(("AVSS" if kind == "nfet" else "AVDD", 0.3, 0.3))
+            channel_pins.append(pins)
+        channels_of = {}
+        for index, pins in enumerate(channel_pins):
+            for net, _, _ in pins:
+                channels_of.setdefault(net, set()).add(index)
+        for net in ("AVSS", "AVDD"):
+            channels_of.setdefault(net, set()).add(-1)
+        trunk_nets = [net for net in self.ports]
+        trunk_nets += sorted((net for net, found in channels_of.items()
+                              if len(found) > 1 and net not in trunk_nets),
+                             key=lambda net: (min(channels_of[net]), net))
+        # trunks whose channels do not overlap share a column
+        columns = []
+        trunk_column = {}
+        for net in trunk_nets:
+            low, high = min(channels_of[net]), max(channels_of[net])
+            for index, end in enumerate(columns):
+                if net not in self.ports and end < low:
+                    columns[index] = high
+                    trunk_column[net] = index
+                    break
+            else:
+                trunk_column[net] = len(columns)
+                columns.append(high)
+        trunk_x = {net: 0.8 + column * TRUNK_PITCH for net, column in trunk_column.items()}
+        row_x = 0.8 + len(columns) * TRUNK_PITCH + 1.4
+
+        # tracks in each channel, left-edge first
+        tracks = []
+        for pins in channel_pins:
+            spans = {}
+            for net, px, _ in pins:
+                low, high = spans.get(net, (px + row_x, px + row_x))
+                spans[net] = (min(low, px + row_x), max(high, px + row_x))
+            for net in spans:
+                if net in trunk_x:
+                    low, high = spans[net]
+                    spans[net] = (min(low, trunk_x[net]), high)
+            ends = []
+            assigned = {}
+            for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+                for index, end in enumerate(ends):
+                    if end + 0.35 + 0.3 < low - 0.35:
+                        ends[index] = high
+                        assigned[net] = index
+                        break
+                else:
+                    assigned[net] = len(ends)
+                    ends.append(high)
+            tracks.append((spans, assigned, len(ends)))
+
+        # y placement, then devices, straps and tracks
+        y = 0.0
+        trunk_span = {}
+        for (kind, entries, row_width, row_height), pins, (spans, assigned, count) in zip(placed, channel_pins, tracks):
+            for item_sheet, x, height in entries:
+                top.insert(db.DCellInstArray(item_sheet.cell.cell_index(), db.DTrans(snap(row_x + x), snap(y))))
+            self.row_layers(sheet, kind, entries, row_x, y, row_width, row_height)
+            channel = y + row_height
+            track_y = {net: snap(channel + 0.7 + assigned[net] * TRACK_PITCH) for net in spans}
+            for net, (low, high) in spans.items():
+                sheet.box(MET2, low - 0.35, track_y[net] - TRACK / 2, high + 0.35, track_y[net] + TRACK / 2)
+                if net in trunk_x:
+                    ty = track_y[net]
+                    sheet.box(VIA2, trunk_x[net] - 0.1, ty - 0.1, trunk_x[net] + 0.1, ty + 0.1)
+                    low_y, high_y = trunk_span.get(net, (ty, ty))
+                    trunk_span[net] = (min(low_y, ty), max(high_y, ty))
+            for net, px, py in pins:
+                ty = track_y[net]
+                sx = row_x + px
+                sheet.box(MET1, sx - STRAP / 2, y + py, sx + STRAP / 2, ty + 0.2)
+                sheet.box(VIA1, sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
+            y = channel + 1.0 + count * TRACK_PITCH + 0.4
+        width = row_x + max(entry[2] for entry in placed) + 1.0
+        height = y
+
+        # guard rings: substrate taps on AVSS, then an n-well ring on AVDD
+        inner = 1.2
+        self.ring(sheet, -inner - 0.6, -inner - 0.6, width + inner + 0.6, height + inner + 0.6, "p")
+        outer = inner + 0.6 + 1.5
+        self.ring(sheet, -outer - 0.6, -outer - 0.6, width + outer + 0.6, height + outer + 0.6, "n")
+        for net, ring_y in (("AVSS", -inner - 0.3), ("AVDD", -outer - 0.3)):
+            tx = trunk_x[net]
+            sheet.box(MET2, tx - 0.3, ring_y - 0.3, tx + 0.3, ring_y + 0.3)
+            sheet.box(VIA1, tx - 0.075, ring_y - 0.075, tx + 0.075, ring_y + 0.075)
+            sheet.box(VIA2, tx - 0.1, ring_y - 0.1, tx + 0.1, ring_y + 0.1)
+            low_y, high_y = trunk_span[net]
+            trunk_span[net] = (ring_y, high_y)
+
+        # trunks and port labels
+        for net, tx in trunk_x.items():
+            low_y, high_y = trunk_span[net]
+            sheet.box(MET3, tx - TRUNK / 2, low_y - 0.35, tx + TRUNK / 2, high_y + 0.35)
+            if net in self.ports:
+                sheet.label(net, tx, (low_y + high_y) / 2)
+
+        top.flatten(True)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+        box = top.dbbox()
+        return box.width() * box.height()
+
+    def row_layers(self, sheet, kind, entries, x0, y0, row_width, row_height):
+        x1 = x0 + row_width
+        if kind in ("nfet", "pfet"):
+            sheet.box(TAP, x0 + 0.1, y0 + 0.3, x1, y0 + 0.8)
+            sheet.cuts(LICON, x0 + 0.2, y0 + 0.465, x1 - 0.1, y0 + 0.635, 0.17, 0.17)
+            sheet.box(LI, x0 + 0.1, y0 + 0.3, x1, y0 + 0.8)
+            sheet.cuts(MCON, x0 + 0.2, y0 + 0.465, x1 - 0.1, y0 + 0.635, 0.17, 0.19)
+            sheet.box(MET1, x0 + 0.1, y0 + 0.3, x1, y0 + 0.8)
+            sheet.box(PSDM if kind == "nfet" else NSDM, x0 - 0.025, y0 + 0.175, x1 + 0.125, y0 + 0.925)
+            if kind == "pfet":
+                sheet.box(NWELL, x0 - 0.4, y0 - 0.1, x1 + 0.4, y0 + row_height)
+        if kind == "res":
+            right = x0 + row_width - UNIT_GAP
+            top = y0 + row_height
+            sheet.box(RPM, x0 - 0.2, y0 - 0.2, right + 0.2, top + 0.2)
+            sheet.box(PSDM, x0 - 0.11, y0 - 0.11, right + 0.11, top + 0.11)
+            sheet.box(NPC, x0 - 0.095, y0 - 0.095, right + 0.095, top + 0.095)
+
+    def ring(self, sheet, x1, y1, x2, y2, polarity):
+        band = 0.6
+        sides = [(x1, y1, x2, y1 + band), (x1, y2 - band, x2, y2),
+                 (x1, y1 + band, x1 + band, y2 - band), (x2 - band, y1 + band, x2, y2 - band)]
+        for left, bottom, right, top in sides:
+            sheet.box(TAP, left, bottom, right, top)
+            sheet.box(LI, left, bottom, right, top)
+            sheet.box(MET1, left, bottom, right, top)
+        for left, bottom, right, top in sides[:2]:
+            sheet.cuts(LICON, left + 0.2, bottom + 0.215, right - 0.2, top - 0.215, 0.17, 0.17)
+            sheet.cuts(MCON, left + 0.2, bottom + 0.215, right - 0.2, top - 0.215, 0.17, 0.19)
+        for left, bottom, right, top in sides[2:]:
+            sheet.cuts(LICON, left + 0.215, bottom + 0.3, right - 0.215, top - 0.3, 0.17, 0.17)
+            sheet.cuts(MCON, left + 0.215, bottom + 0.3, right - 0.215, top - 0.3, 0.17, 0.19)
+        implant = PSDM if polarity == "p" else NSDM
+        for left, bottom, right, top in sides:
+            sheet.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        if polarity == "n":
+            for left, bottom, right, top in sides:
+                sheet.box(NWELL, left - 0.4, bottom - 0.4, right + 0.4, top + 0.4)
+
+
+# lesgain_bias
+BIAS_PORTS = ["IBIAS", "VMID", "VBN", "VBT", "VCLN", "VCLP", "AVDD", "AVSS"]
+
+BIAS_FETS = [
+    # name  type               w    l     nf  units  d       g        s       b
+    ("mc0", "nfet_01v8",       10,  0.5,  2,  1,     "VBN",  "IBIAS", "NB0",  "AVSS"),
+    ("mb0", "nfet_01v8",       10,  0.5,  2,  1,     "NB0",  "VBN",   "AVSS", "AVSS"),
+    ("mc1", "nfet_01v8",       10,  0.5,  2,  1,     "VBP",  "IBIAS", "NB1",  "AVSS"),
+    ("mb1", "nfet_01v8",       10,  0.5,  2,  1,     "NB1",  "VBN",   "AVSS", "AVSS"),
+    ("mp0", "pfet_01v8",       40,  1,    8,  1,     "VBP",  "VBP",   "AVDD", "AVDD"),
+    ("mpt", "pfet_01v8",       40,  1,    8,  1,     "VBT",  "VBP",   "AVDD", "AVDD"),
+    ("mnt", "nfet_01v8",       3,   2,    1,  16,    "VBT",  "VBT",   "AVSS", "AVSS"),
+    ("mpr", "pfet_01v8",       2,   1,    1,  1,     "VCLN", "VBP",   "AVDD", "AVDD"),
+    ("mrn", "nfet_01v8",       40,  0.15, 8,  1,     "VCLN", "VCLN",  "AL",   "AVSS"),
+    ("mrp", "pfet_01v8",       120, 0.15, 24, 1,     "VCLP", "VCLP",  "AH",   "AVDD"),
+    ("mcr", "nfet_01v8",       1,   1,    1,  1,     "VCLP", "IBIAS", "NBR",  "AVSS"),
+    ("mbr", "nfet_01v8",       0.5, 0.5,  1,  1,     "NBR",  "VBN",   "AVSS", "AVSS"),
+]
+
+BIAS_RES = [
+    # name    w   l    strips  a       b
+    ("rsb",   1,  30,  1,      "IBIAS", "VBN"),
+] + [
+    (f"r{index}", 1, 2.5, 1, a, b) for index, (a, b) in enumerate(zip(
+        ["AVDD"] + [f"top{n}" for n in range(1, 9)] + ["AH"] + [f"mdh{n}" for n in range(1, 8)]
+        + ["VMID"] + [f"mdl{n}" for n in range(1, 8)] + ["AL"] + [f"bot{n}" for n in range(1, 9)],
+        [f"top{n}" for n in range(1, 9)] + ["AH"] + [f"mdh{n}" for n in range(1, 8)] + ["VMID"]
+        + [f"mdl{n}" for n in range(1, 8)] + ["AL"] + [f"bot{n}" for n in range(1, 9)] + ["AVSS"]))
+]
+
+BIAS_MIMS = [
+    # name      w   l   top     bottom
+    ("cmid",    44, 44, "VMID", "AVSS"),
+    ("cvcln",   30, 30, "VCLN", "AVSS"),
+    ("cvclp",   30, 30, "VCLP", "AVSS"),
+]
+
+
+def lesgain_bias():
+    block = Block("lesgain_bias", BIAS_PORTS)
+    fets = fet_table(BIAS_FETS)
+    block.fet_row(fets, [["mb0", "mb1"], ["mc0", "mc1"], ["mbr"], ["mcr"], ["mnt"], ["mrn"]])
+    block.fet_row(fets, [["mp0", "mpt"], ["mpr"], ["mrp"]])
+    units = res_units(BIAS_RES, longest=2.5)
+    sequence = [unit for name, *_ in BIAS_RES[1:] for unit in units[name]] + units["rsb"]
+    block.res_row(sequence, 1)
+    block.mim_row([(w, l, top, bottom) for name, w, l, top, bottom in BIAS_MIMS])
+    return block
+
+
+def string_rows(strings, rows):
+    # the upper half of the rows mirrors the lower half about the block centre
+    half = rows // 2
+    plan = [dict() for _ in range(half)]
+    extras = []
+    for name, count in strings:
+        per_half = count // 2
+        for row in range(half):
+            plan[row][name] = per_half // half + (1 if row < per_half % half else 0)
+        if count % 2:
+            extras.append(name)
+    lower = []
+    for counts in plan:
+        total = sum(counts.values())
+        placed = {name: 0 for name in counts}
+        sequence = []
+        for step in range(total):
+            best = max((name for name in counts if placed[name] < counts[name]),
+                       key=lambda name: (counts[name] * (step + 1) / total - placed[name], counts[name]))
+            placed[best] += 1
+            sequence.append(best)
+        lower.append(sequence)
+    upper = [sequence[::-1] for sequence in lower[::-1]]
+    layout = [list(sequence) for sequence in lower + upper]
+    for index, name in enumerate(extras):
+        if index % 2:
+            layout[-1].insert(0, name)
+        else:
+            layout[0].append(name)
+    return layout
+
+
+def chain_rows(strings, rows, unit):
+    # strings: name -> (count, first net, last net); units follow rows bottom up
+    layout = string_rows([(name, count) for name, (count, _, _) in strings.items()], rows)
+    nets = {}
+    for name, (count, first, last) in strings.items():
+        nets[name] = [first] + [f"{name}{index}" for index in range(1, count)] + [last]
+    used = {name: 0 for name in strings}
+    sequences = []
+    for row in layout:
+        sequence = []
+        for name in row:
+            index = used[name]
+            used[name] += 1
+            sequence.append(unit + (nets[name][index], nets[name][index + 1]))
+        sequences.append(sequence)
+    return sequences
+
+
+def interleaved(units, names):
+    # pieces of matched resistors alternate
+    pieces = [units[name] for name in names]
+    sequence = []
+    for index in range(max(len(piece) for piece in pieces)):
+        for piece in pieces:
+            if index < len(piece):
+                sequence.append(piece[index])
+    return sequence
+
+
+# lesgain_driver_hg
+HG_PORTS = ["INP", "INN", "OUTP", "OUTN", "VMID", "VBN", "VBT", "VCLN", "VCLP", "AVDD", "AVSS"]
+
+HG_FETS = [
+    # name   type                w    l     nf  units  d        g        s       b
+    ("m1",   "nfet_01v8_lvt",    40,  0.5,  8,  1,     "D1",    "SP",    "TAIL", "AVSS"),
+    ("m2",   "nfet_01v8_lvt",    40,  0.5,  8,  1,     "D2",    "SN",    "TAIL", "AVSS"),
+    ("m0",   "nfet_01v8",        3,   2,    1,  44,    "TAIL",  "VBT",   "AVSS", "AVSS"),
+    ("m3",   "pfet_01v8_lvt",    0.5, 1,    1,  46,    "D1",    "CMFB",  "AVDD", "AVDD"),
+    ("m4",   "pfet_01v8_lvt",    0.5, 1,    1,  46,    "D2",    "CMFB",  "AVDD", "AVDD"),
+    ("m14",  "nfet_01v8",        3,   2,    1,  1,     "D1",    "VBT",   "AVSS", "AVSS"),
+    ("m15",  "nfet_01v8",        3,   2,    1,  1,     "D2",    "VBT",   "AVSS", "AVSS"),
+    ("m5",   "pfet_01v8",        120, 0.15, 24, 1,     "OUTIN", "D1",    "AVDD", "AVDD"),
+    ("m6",   "pfet_01v8",        120, 0.15, 24, 1,     "OUTIP", "D2",    "AVDD", "AVDD"),
+    ("m7",   "nfet_01v8",        160, 0.5,  16, 1,     "OUTIN", "VBN",   "AVSS", "AVSS"),
+    ("m8",   "nfet_01v8",        160, 0.5,  16, 1,     "OUTIP", "VBN",   "AVSS", "AVSS"),
+    ("m9",   "nfet_01v8_lvt",    4,   0.5,  1,  1,     "CMFB",  "CMS",   "CS9",  "AVSS"),
+    ("m10",  "nfet_01v8_lvt",    4,   0.5,  1,  1,     "CMR",   "CMREF", "CS10", "AVSS"),
+    ("m11",  "nfet_01v8",        3,   2,    1,  8,     "CTAIL", "VBT",   "AVSS", "AVSS"),
+    ("m12",  "pfet_01v8_lvt",    0.5, 1,    1,  8,     "CMFB",  "CMFB",  "AVDD", "AVDD"),
+    ("m13",  "pfet_01v8_lvt",    0.5, 1,    1,  8,     "CMR",   "CMR",   "AVDD", "AVDD"),
+    ("mcnp", "nfet_01v8",        80,  0.15, 16, 1,     "SP",    "VCLN",  "OUTP", "AVSS"),
+    ("mcnn", "nfet_01v8",        80,  0.15, 16, 1,     "SN",    "VCLN",  "OUTN", "AVSS"),
+    ("mcpp", "pfet_01v8",        240, 0.15, 48, 1,     "SP",    "VCLP",  "OUTP", "AVDD"),
+    ("mcpn", "pfet_01v8",        240, 0.15, 48, 1,     "SN",    "VCLP",  "OUTN", "AVDD"),
+]
+
+HG_STRINGS = {
+    # name   units  from    to
+    "rinp": (12,    "INP",  "SP"),
+    "rinn": (12,    "INN",  "SN"),
+    "rfbp": (47,    "OUTP", "SP"),
+    "rfbn": (47,    "OUTN", "SN"),
+}
+HG_STRING_UNIT = (5.73, 4.4, 2)
+
+HG_RES = [
+    # name     w     l    strips  a        b
+    ("rzn",    1,    5.7, 1,      "D1",    "ZN"),
+    ("rzp",    1,    5.7, 1,      "D2",    "ZP"),
+    ("routp",  5.73, 1,   2,      "OUTIP", "OUTP"),
+    ("routn",  5.73, 1,   2,      "OUTIN", "OUTN"),
+    ("rcmp",   0.69, 80,  1,      "OUTP",  "CMS"),
+    ("rcmn",   0.69, 80,  1,      "OUTN",  "CMS"),
+    ("rref",   0.69, 100, 1,      "VMID",  "CMREF"),
+    ("rdeg9",  0.69, 40,  1,      "CS9",   "CTAIL"),
+    ("rdeg10", 0.69, 40,  1,      "CS10",  "CTAIL"),
+]
+
+HG_MIMS = [
+    # name     w     l     top      bottom
+    ("cleadp", 5.5,  5.5,  "OUTP",  "SP"),
+    ("cleadn", 5.5,  5.5,  "OUTN",  "SN"),
+    ("cwsp",   2,    2,    "SP",    "AVSS"),
+    ("cwsn",   2,    2,    "SN",    "AVSS"),
+    ("ccn",    18.5, 18.5, "ZN",    "OUTIN"),
+    ("ccp",    18.5, 18.5, "ZP",    "OUTIP"),
+    ("ccmp",   4,    4,    "OUTP",  "CMS"),
+    ("ccmn",   4,    4,    "OUTN",  "CMS"),
+    ("cref",   22,   22,   "CMREF", "AVSS"),
+]
+
+
+def driver(name, ports, fet_rows, strings, string_unit, string_row_count, resistors, mims):
+    block = Block(name, ports)
+    fets = fet_table(fet_rows)
+    block.fet_row(fets, [["m7", "m8"], ["m0", "m11", "m14", "m15"], ["mcnp"], ["mcnn"]])
+    block.fet_row(fets, [["m1", "m2"], ["m9", "m10"]])
+    block.fet_row(fets, [["m3", "m4", "m12", "m13"]])
+    block.fet_row(fets, [["m5", "m6"], ["mcpp"], ["mcpn"]])
+    units = res_units(resistors, longest=12.0)
+    block.res_row(interleaved(units, ["rzn", "rzp"]) + interleaved(units, ["routp", "routn"])
+                  + interleaved(units, ["rcmp", "rcmn"]) + units["rref"]
+                  + interleaved(units, ["rdeg9", "rdeg10"]), 0.69)
+    for sequence in chain_rows(strings, string_row_count, string_unit):
+        block.res_row(sequence, string_unit[0])
+    block.mim_row([(w, l, top, bottom) for _, w, l, top, bottom in mims])
+    return block
+
+
+def lesgain_driver_hg():
+    return driver("lesgain_driver_hg", HG_PORTS, HG_FETS, HG_STRINGS, HG_STRING_UNIT, 6, HG_RES, HG_MIMS)
+
+
+# lesgain_driver_unity
+UNITY_PORTS = ["INP", "INN", "OUTP", "OUTN", "VMID", "VBN", "VBT", "AVDD", "AVSS"]
+
+UNITY_FETS = [
+    # name   type                w      l     nf  units  d        g        s       b
+    ("m1",   "nfet_01v8_lvt",    16.25, 0.5,  3,  1,     "D1",    "SP",    "TAIL", "AVSS"),
+    ("m2",   "nfet_01v8_lvt",    16.25, 0.5,  3,  1,     "D2",    "SN",    "TAIL", "AVSS"),
+    ("m0",   "nfet_01v8",        3,     2,    1,  21,    "TAIL",  "VBT",   "AVSS", "AVSS"),
+    ("m3",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "D1",    "CMFB",  "AVDD", "AVDD"),
+    ("m4",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "D2",    "CMFB",  "AVDD", "AVDD"),
+    ("m14",  "nfet_01v8",        3,     2,    1,  1,     "D1",    "VBT",   "AVSS", "AVSS"),
+    ("m15",  "nfet_01v8",        3,     2,    1,  1,     "D2",    "VBT",   "AVSS", "AVSS"),
+    ("m5",   "pfet_01v8",        120,   0.15, 24, 1,     "OUTIN", "D1",    "AVDD", "AVDD"),
+    ("m6",   "pfet_01v8",        120,   0.15, 24, 1,     "OUTIP", "D2",    "AVDD", "AVDD"),
+    ("m7",   "nfet_01v8",        160,   0.5,  16, 1,     "OUTIN", "VBN",   "AVSS", "AVSS"),
+    ("m8",   "nfet_01v8",        160,   0.5,  16, 1,     "OUTIP", "VBN",   "AVSS", "AVSS"),
+    ("m9",   "nfet_01v8_lvt",    4,     0.5,  1,  1,     "CMFB",  "CMS",   "CS9",  "AVSS"),
+    ("m10",  "nfet_01v8_lvt",    4,     0.5,  1,  1,     "CMR",   "CMREF", "CS10", "AVSS"),
+    ("m11",  "nfet_01v8",        3,     2,    1,  8,     "CTAIL", "VBT",   "AVSS", "AVSS"),
+    ("m12",  "pfet_01v8_lvt",    0.5,   1,    1,  8,     "CMFB",  "CMFB",  "AVDD", "AVDD"),
+    ("m13",  "pfet_01v8_lvt",    0.5,   1,    1,  8,     "CMR",   "CMR",   "AVDD", "AVDD"),
+    ("mcnp", "nfet_01v8",        80,    0.15, 16, 1,     "SP",    "AVSS",  "OUTP", "AVSS"),
+    ("mcnn", "nfet_01v8",        80,    0.15, 16, 1,     "SN",    "AVSS",  "OUTN", "AVSS"),
+    ("mcpp", "pfet_01v8",        240,   0.15, 48, 1,     "SP",    "AVDD",  "OUTP", "AVDD"),
+    ("mcpn", "pfet_01v8",        240,   0.15, 48, 1,     "SN",    "AVDD",  "OUTN", "AVDD"),
+]
+
+UNITY_STRINGS = {
+    # name   units  from    to
+    "rinp": (12,    "INP",  "SP"),
+    "rinn": (12,    "INN",  "SN"),
+    "rfbp": (12,    "OUTP", "SP"),
+    "rfbn": (12,    "OUTN", "SN"),
+}
+UNITY_STRING_UNIT = (5.73, 4.4, 2)
+
+UNITY_RES = [
+    # name     w     l    strips  a        b
+    ("rzn",    1,    5.7, 1,      "D1",    "ZN"),
+    ("rzp",    1,    5.7, 1,      "D2",    "ZP"),
+    ("routp",  5.73, 1,   2,      "OUTIP", "OUTP"),
+    ("routn",  5.73, 1,   2,      "OUTIN", "OUTN"),
+    ("rcmp",   0.69, 80,  1,      "OUTP",  "CMS"),
+    ("rcmn",   0.69, 80,  1,      "OUTN",  "CMS"),
+    ("rref",   0.69, 100, 1,      "VMID",  "CMREF"),
+    ("rdeg9",  0.69, 40,  1,      "CS9",   "CTAIL"),
+    ("rdeg10", 0.69, 40,  1,      "CS10",  "CTAIL"),
+]
+
+UNITY_MIMS = [
+    # name     w     l     top      bottom
+    ("cleadp", 2.65, 2.65, "OUTP",  "SP"),
+    ("cleadn", 2.65, 2.65, "OUTN",  "SN"),
+    ("cwsp",   2,    2,    "SP",    "AVSS"),
+    ("cwsn",   2,    2,    "SN",    "AVSS"),
+    ("ccn",    19.2, 19.2, "ZN",    "OUTIN"),
+    ("ccp",    19.2, 19.2, "ZP",    "OUTIP"),
+    ("ccmp",   4,    4,    "OUTP",  "CMS"),
+    ("ccmn",   4,    4,    "OUTN",  "CMS"),
+    ("cref",   22,   22,   "CMREF", "AVSS"),
+]
+
+
+def lesgain_driver_unity():
+    return driver("lesgain_driver_unity", UNITY_PORTS, UNITY_FETS, UNITY_STRINGS, UNITY_STRING_UNIT, 4,
+                  UNITY_RES, UNITY_MIMS)
+
+
+CELLS = {
+    "lesgain_bias": lesgain_bias,
+    "lesgain_driver_unity": lesgain_driver_unity,
+    "lesgain_driver_hg": lesgain_driver_hg,
+}
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    names = sys.argv[2:] or list(CELLS)
+    for name in names:
+        area = CELLS[name]().build(os.path.join(folder, f"{name}.gds"))
+        print(f"{name}: {area:.0f} um2")
