@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic netlists test pytest signoff pending clean
+.PHONY: all channel logic netlists layout layout-images test pytest signoff pending clean
 
 all: channel
 
@@ -21,6 +21,18 @@ $(LOGIC_VVP): $(LOGIC_SOURCES)
 
 netlists:
 	python3 tools/cdac_netlist.py
+
+# drawn cells; the GDS is built here and never committed
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := lesgain_bias lesgain_driver_unity lesgain_driver_hg
+
+layout:
+	$(PYTHON_EXE) layout/lesgain_cells.py build/gds $(LAYOUT_CELLS)
+
+layout-images: layout
+	@for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 test: pytest signoff
 

@@ -170,7 +170,7 @@ def draw_fet_group(sheet, kind, finger_width, length, fingers):
     licon_count = max(1, int((finger_width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
     for left, net in columns:
         centre = left + column / 2
-        span_bottom = diff_bottom + (finger_width - (licon_count - 1) * 0.34 - 0.17) / 2
+        span_bottom = snap(diff_bottom + (finger_width - (licon_count - 1) * 0.34 - 0.17) / 2)
         for index in range(licon_count):
             y = span_bottom + index * 0.34
             sheet.box(LICON, centre - 0.085, y, centre + 0.085, y + 0.17)
