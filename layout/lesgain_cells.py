@@ -313,6 +313,7 @@ class Block:
         self.top = self.layout.create_cell(name)
         self.rows = []
         self.parts = 0
+        self.placed = set()
 
     def child(self):
         self.parts += 1
@@ -322,6 +323,7 @@ class Block:
         items = []
         kind = devices[groups[0][0]]["kind"]
         for names in groups:
+            self.placed.update(names)
             first = devices[names[0]]
             order = finger_order(devices, names)
             fingers = diffusion_columns(devices, order)
@@ -350,6 +352,11 @@ class Block:
             pitch, height = draw_mim(sheet, width, length, top_net, bottom_net)
             items.append((sheet, pitch, height + 1.2))
         self.rows.append(("mim", items))
+
+    def check(self, names):
+        missing = sorted(set(names) - self.placed)
+        if missing:
+            raise ValueError(f"{self.name}: not placed: {', '.join(missing)}")
 
     def build(self, path):
         top = self.top
@@ -534,6 +541,12 @@ BIAS_FETS = [
     ("mbr", "nfet_01v8",       0.5, 0.5,  1,  1,     "NBR",  "VBN",   "AVSS", "AVSS"),
 ]
 
+# rows bottom up, each group shares one diffusion and is interleaved
+BIAS_FET_ROWS = [
+    [["mb0", "mb1"], ["mc0", "mc1"], ["mbr"], ["mcr"], ["mnt"], ["mrn"]],
+    [["mp0", "mpt"], ["mpr"], ["mrp"]],
+]
+
 BIAS_RES = [
     # name    w   l    strips  a       b
     ("rsb",   1,  30,  1,      "IBIAS", "VBN"),
@@ -556,8 +569,9 @@ BIAS_MIMS = [
 def lesgain_bias():
     block = Block("lesgain_bias", BIAS_PORTS)
     fets = fet_table(BIAS_FETS)
-    block.fet_row(fets, [["mb0", "mb1"], ["mc0", "mc1"], ["mbr"], ["mcr"], ["mnt"], ["mrn"]])
-    block.fet_row(fets, [["mp0", "mpt"], ["mpr"], ["mrp"]])
+    for groups in BIAS_FET_ROWS:
+        block.fet_row(fets, groups)
+    block.check(fets)
     units = res_units(BIAS_RES, longest=2.5)
     sequence = [unit for name, *_ in BIAS_RES[1:] for unit in units[name]] + units["rsb"]
     block.res_row(sequence, 1)
@@ -626,6 +640,16 @@ def interleaved(units, names):
     return sequence
 
 
+# both drivers: fet rows bottom up, each group shares one diffusion and is interleaved
+DRIVER_FET_ROWS = [
+    [["m7", "m8"], ["m0", "m11", "m14", "m15"], ["mcnp"], ["mcnn"]],
+    [["m1", "m2"], ["m9", "m10"]],
+    [["m3", "m4", "m12", "m13"]],
+    [["m5", "m6"], ["mcpp"], ["mcpn"]],
+]
+DRIVER_RES_ROW = [["rzn", "rzp"], ["routp", "routn"], ["rcmp", "rcmn"], ["rref"], ["rdeg9", "rdeg10"]]
+
+
 # lesgain_driver_hg
 HG_PORTS = ["INP", "INN", "OUTP", "OUTN", "VMID", "VBN", "VBT", "VCLN", "VCLP", "AVDD", "AVSS"]
 
@@ -692,14 +716,14 @@ HG_MIMS = [
 def driver(name, ports, fet_rows, strings, string_unit, string_row_count, resistors, mims):
     block = Block(name, ports)
     fets = fet_table(fet_rows)
-    block.fet_row(fets, [["m7", "m8"], ["m0", "m11", "m14", "m15"], ["mcnp"], ["mcnn"]])
-    block.fet_row(fets, [["m1", "m2"], ["m9", "m10"]])
-    block.fet_row(fets, [["m3", "m4", "m12", "m13"]])
-    block.fet_row(fets, [["m5", "m6"], ["mcpp"], ["mcpn"]])
+    for groups in DRIVER_FET_ROWS:
+        block.fet_row(fets, groups)
+    block.check(fets)
     units = res_units(resistors, longest=12.0)
-    block.res_row(interleaved(units, ["rzn", "rzp"]) + interleaved(units, ["routp", "routn"])
-                  + interleaved(units, ["rcmp", "rcmn"]) + units["rref"]
-                  + interleaved(units, ["rdeg9", "rdeg10"]), 0.69)
+    listed = {name for names in DRIVER_RES_ROW for name in names}
+    if listed != set(units):
+        raise ValueError(f"{name}: resistors not placed: {', '.join(sorted(set(units) - listed))}")
+    block.res_row([unit for names in DRIVER_RES_ROW for unit in interleaved(units, names)], 0.69)
     for sequence in chain_rows(strings, string_row_count, string_unit):
         block.res_row(sequence, string_unit[0])
     block.mim_row([(w, l, top, bottom) for _, w, l, top, bottom in mims])
