@@ -26,14 +26,13 @@ NPC = (95, 20)
 LVTN = (125, 44)
 RPM = (86, 20)
 CAPM = (89, 44)
-BOUNDARY = (235, 4)
 
 GRID = 0.005
 STRAP = 0.26
-TRACK = 0.4
-TRACK_PITCH = 0.7
-TRUNK = 0.6
-TRUNK_PITCH = 1.2
+TRACK = 0.3
+TRACK_PITCH = 1.0
+TRUNK = 0.4
+TRUNK_PITCH = 1.6
 DEVICE_GAP = 1.2
 UNIT_GAP = 0.8
 STRIP_GAP = 0.5
@@ -92,12 +91,12 @@ def diffusion_columns(devices, order):
         elif previous == device["d"]:
             left, right = device["d"], device["s"]
         else:
-            following = devices[order[index + 1]] if index + 1 < len(order) else None
-            if following and device["s"] not in (following["s"], following["d"]) \
-                    and device["d"] in (following["s"], following["d"]):
-                left, right = device["s"], device["d"]
-            else:
+            following = order[index + 1] if index + 1 < len(order) else name
+            shared = (devices[following]["s"], devices[following]["d"])
+            if following != name and device["s"] in shared:
                 left, right = device["d"], device["s"]
+            else:
+                left, right = device["s"], device["d"]
             previous = None
         fingers.append({"name": name, "gate": device["g"], "left": left,
                         "right": right, "break": previous is None})
@@ -292,7 +291,8 @@ def fet_table(rows):
 
 
 def res_units(rows, longest=12.0):
-    # long resistors are cut into equal series pieces, each piece one unit
+    # Long resistors are cut into equal series pieces, one unit each. Every cut
+    # adds the resistance of two heads to the extracted netlist.
     units = {}
     for name, w, l, strips, a, b in rows:
         pieces = max(1, math.ceil(l / longest - 1e-9))
@@ -494,6 +494,8 @@ class Block:
             if kind == "pfet":
                 sheet.box(NWELL, x0 - 0.4, y0 - 0.1, x1 + 0.4, y0 + row_height)
         if kind == "res":
+            # One implant box covers the whole row. Boxes drawn per unit would sit
+            # closer than the rpm spacing of 0.84 um.
             right = x0 + row_width - UNIT_GAP
             top = y0 + row_height
             sheet.box(RPM, x0 - 0.2, y0 - 0.2, right + 0.2, top + 0.2)
