@@ -129,7 +129,7 @@ def finger_order(devices, names):
     return singles[0::2] + order + singles[1::2][::-1]
 
 
-def draw_fet_group(sheet, kind, finger_width, length, fingers):
+def draw_fet_group(sheet, kind, finger_width, length, fingers, low_net=None):
     nmos = kind.startswith("nfet")
     diff_bottom = 2.1
     diff_top = diff_bottom + finger_width
@@ -142,6 +142,8 @@ def draw_fet_group(sheet, kind, finger_width, length, fingers):
         raise ValueError("a fet group takes two gate nets at most")
     top_gate = gate_nets[0]
     bottom_gate = gate_nets[1] if len(gate_nets) > 1 else None
+    if low_net and bottom_gate:
+        raise ValueError("a low rail needs the space of the bottom gate bar")
 
     # columns and gates along x
     x = 0.9
@@ -174,10 +176,23 @@ def draw_fet_group(sheet, kind, finger_width, length, fingers):
             y = span_bottom + index * 0.34
             sheet.box(LICON, centre - 0.085, y, centre + 0.085, y + 0.17)
         li_top = span_bottom + (licon_count - 1) * 0.34 + 0.17
+        if net == low_net:
+            sheet.box(LI, centre - 0.085, 1.25, centre + 0.085, li_top + 0.08)
+            sheet.box(MCON, centre - 0.085, 1.315, centre + 0.085, 1.485)
+            continue
         sheet.box(LI, centre - 0.085, span_bottom - 0.08, centre + 0.085, li_top + 0.08)
         sheet.cuts(MCON, centre - 0.085, span_bottom - 0.08, centre + 0.085, li_top + 0.08, 0.17, 0.19)
         sheet.box(MET1, centre - STRAP / 2, span_bottom - 0.14, centre + STRAP / 2, li_top + 0.14)
         sheet.pin(net, centre, span_bottom - 0.14)
+
+    # Columns of the low net are joined in li down to a met1 rail under the
+    # diffusion. Their met1 would otherwise run beside every other column up to
+    # the channel, which couples a clamp's drain and source across the feedback.
+    if low_net:
+        pad = islands[0][0] - 0.51
+        last = max(left for left, net in columns if net == low_net) + column / 2
+        sheet.box(MET1, pad, 1.25, last + 0.145, 1.55)
+        sheet.pin(low_net, pad + STRAP / 2, 1.25)
 
     # gates and their bars
     bar_top_y = diff_top + 0.35
@@ -305,9 +320,10 @@ def res_units(rows, longest=12.0):
 
 
 class Block:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, quiet=()):
         self.name = name
         self.ports = ports
+        self.quiet = set(quiet)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -319,7 +335,7 @@ class Block:
         self.parts += 1
         return self.layout.create_cell(f"{self.name}_part{self.parts}")
 
-    def fet_row(self, devices, groups):
+    def fet_row(self, devices, groups, low_nets=None):
         items = []
         kind = devices[groups[0][0]]["kind"]
         for names in groups:
@@ -328,7 +344,9 @@ class Block:
             order = finger_order(devices, names)
             fingers = diffusion_columns(devices, order)
             sheet = Sheet(self.layout, self.child())
-            width, height = draw_fet_group(sheet, first["kind"], first["finger_width"], first["l"], fingers)
+            low_net = (low_nets or {}).get(names[0])
+            width, height = draw_fet_group(sheet, first["kind"], first["finger_width"], first["l"], fingers,
+                                           low_net)
             items.append((sheet, width, height))
         self.rows.append(("pfet" if kind.startswith("pfet") else "nfet", items))
 
@@ -418,17 +436,17 @@ class Block:
                 if net in trunk_x:
                     low, high = spans[net]
                     spans[net] = (min(low, trunk_x[net]), high)
+            # a quiet net keeps one free track above itself
             ends = []
             assigned = {}
             for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-                for index, end in enumerate(ends):
-                    if end + 0.35 + 0.3 < low - 0.35:
-                        ends[index] = high
-                        assigned[net] = index
-                        break
-                else:
-                    assigned[net] = len(ends)
-                    ends.append(high)
+                slots = 2 if net in self.quiet else 1
+                free = [end + 0.35 + 0.3 < low - 0.35 for end in ends] + [True] * slots
+                index = next(index for index in range(len(ends) + 1) if all(free[index:index + slots]))
+                ends += [float("-inf")] * max(0, index + slots - len(ends))
+                for slot in range(index, index + slots):
+                    ends[slot] = high
+                assigned[net] = index
             tracks.append((spans, assigned, len(ends)))
 
         # y placement, then devices, straps and tracks
@@ -649,6 +667,10 @@ DRIVER_FET_ROWS = [
     [["m3", "m4", "m12", "m13"]],
     [["m5", "m6"], ["mcpp"], ["mcpn"]],
 ]
+# nets of the feedback networks, kept a track apart from their neighbours in every channel
+DRIVER_QUIET_NETS = ["INP", "INN", "SP", "SN", "OUTP", "OUTN"]
+# sources of the clamps, gathered under the device
+DRIVER_LOW_NETS = {"mcnp": "OUTP", "mcnn": "OUTN", "mcpp": "OUTP", "mcpn": "OUTN"}
 DRIVER_RES_ROW = [["rzn", "rzp"], ["routp", "routn"], ["rcmp", "rcmn"], ["rref"], ["rdeg9", "rdeg10"]]
 
 
@@ -716,10 +738,10 @@ HG_MIMS = [
 
 
 def driver(name, ports, fet_rows, strings, string_unit, string_row_count, resistors, mims):
-    block = Block(name, ports)
+    block = Block(name, ports, DRIVER_QUIET_NETS)
     fets = fet_table(fet_rows)
     for groups in DRIVER_FET_ROWS:
-        block.fet_row(fets, groups)
+        block.fet_row(fets, groups, DRIVER_LOW_NETS)
     block.check(fets)
     units = res_units(resistors, longest=12.0)
     listed = {name for names in DRIVER_RES_ROW for name in names}
