@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic netlists setup test pytest signoff pending crossings clean
+.PHONY: all channel logic netlists setup layout layout-images test pytest signoff pending crossings clean
 
 all: channel
 
@@ -22,7 +22,7 @@ $(SETUP_STAMP): requirements.txt
 
 CHANNEL_OUT := build/channel-$(CORNER)
 
-channel: logic setup
+channel: logic layout setup
 	@echo "== channel bench at $(CORNER): the whole channel in ngspice with the logic in d_cosim, a few minutes on one core"
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --out $(CHANNEL_OUT)
 	@echo "== the eight held levels"
@@ -38,13 +38,25 @@ $(LOGIC_VVP): $(LOGIC_SOURCES)
 netlists:
 	python3 tools/cdac_netlist.py
 
+# drawn cells; the GDS is built here and never committed
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := lesgain_bias lesgain_driver_unity lesgain_driver_hg
+
+layout:
+	$(PYTHON_EXE) layout/lesgain_cells.py build/gds $(LAYOUT_CELLS)
+
+layout-images: layout
+	@for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
+
 test: pytest signoff
 
 pytest: setup
 	python3 -m pytest -q tests
 
 # every configuration, whole; an open row stands in signoff/pending
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== $(SIGNOFF) run $$config"; \
@@ -64,7 +76,7 @@ CROSSINGS := "signoff/lesgain.toml --corner ss_cold --at dvdd=1.6" \
 	"crossings/passives.toml --corner ss_passives_low" \
 	"crossings/passives.toml --corner ff_passives_high"
 
-crossings: logic setup
+crossings: logic layout setup
 	mkdir -p build/crossings
 	@git rev-parse --short HEAD > build/crossings/log.txt
 	@index=0; for crossing in $(CROSSINGS); do \
