@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, working concrete cases
 by hand from the specification, the plan and the locked rows. A second reading of the plan raised five
-more cases (R2-1 to R2-5). Each finding that held is listed with its fix and the run that covers it.
+more cases (R2-1 to R2-5), and a review of the first landed netlists and runs raised nine (R3-1 to
+R3-9). Each finding that held is listed with its fix and the run that covers it.
 Where that run belongs to a part not built yet, the part is named and stands in signoff/pending.
 
 .. list-table::
@@ -121,3 +122,17 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - The overload is +1.0 and -1.0 of full scale, and the output sinks are sized for full-scale current
        with margin at every corner.
      - settle bench, error_mv and fullscale_error_lsb at +-1.0 full scale
+   * - R3-8
+     - minor
+     - RST_N is released into the cycle counter and the sequencer asynchronously, so a release close to a
+       CLK edge can leave their flops on different cycles.
+     - Reset is asserted at once and released through two flops on CLK. Every bench that runs the logic
+       starts its clock two cycles ahead of the first sample.
+     - logic reset test (pending); channel bench at tt gives the same eight words as before the change
+   * - R3-9
+     - minor
+     - On a fresh clone `make test` stopped at a missing pytest, and `make` ran for minutes without a word
+       and printed three figures instead of the eight words.
+     - `make` and `make test` install the Python packages themselves. `make` says what it runs and prints
+       the eight levels with their words and errors.
+     - `make` on a clean clone
