@@ -1,124 +1,124 @@
 .subckt lesgain_driver_hg INP INN OUTP OUTN VMID VBN VBT VCLN VCLP AVDD AVSS
 
 * input and feedback strings, units of two 5.73 x 4.4 um strips
-xrinp1 INP rinp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp2 rinp1 rinp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp3 rinp2 rinp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp4 rinp3 rinp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp5 rinp4 rinp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp6 rinp5 rinp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp7 rinp6 rinp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp8 rinp7 rinp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp9 rinp8 rinp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp10 rinp9 rinp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp11 rinp10 rinp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp12 rinp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn1 INN rinn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn2 rinn1 rinn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn3 rinn2 rinn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn4 rinn3 rinn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn5 rinn4 rinn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn6 rinn5 rinn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn7 rinn6 rinn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn8 rinn7 rinn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn9 rinn8 rinn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn10 rinn9 rinn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn11 rinn10 rinn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn12 rinn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp1 OUTP rfbp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp2 rfbp1 rfbp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp3 rfbp2 rfbp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp4 rfbp3 rfbp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp5 rfbp4 rfbp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp6 rfbp5 rfbp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp7 rfbp6 rfbp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp8 rfbp7 rfbp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp9 rfbp8 rfbp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp10 rfbp9 rfbp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp11 rfbp10 rfbp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp12 rfbp11 rfbp12 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp13 rfbp12 rfbp13 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp14 rfbp13 rfbp14 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp15 rfbp14 rfbp15 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp16 rfbp15 rfbp16 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp17 rfbp16 rfbp17 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp18 rfbp17 rfbp18 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp19 rfbp18 rfbp19 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp20 rfbp19 rfbp20 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp21 rfbp20 rfbp21 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp22 rfbp21 rfbp22 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp23 rfbp22 rfbp23 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp24 rfbp23 rfbp24 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp25 rfbp24 rfbp25 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp26 rfbp25 rfbp26 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp27 rfbp26 rfbp27 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp28 rfbp27 rfbp28 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp29 rfbp28 rfbp29 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp30 rfbp29 rfbp30 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp31 rfbp30 rfbp31 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp32 rfbp31 rfbp32 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp33 rfbp32 rfbp33 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp34 rfbp33 rfbp34 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp35 rfbp34 rfbp35 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp36 rfbp35 rfbp36 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp37 rfbp36 rfbp37 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp38 rfbp37 rfbp38 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp39 rfbp38 rfbp39 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp40 rfbp39 rfbp40 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp41 rfbp40 rfbp41 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp42 rfbp41 rfbp42 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp43 rfbp42 rfbp43 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp44 rfbp43 rfbp44 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp45 rfbp44 rfbp45 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp46 rfbp45 rfbp46 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp47 rfbp46 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn1 OUTN rfbn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn2 rfbn1 rfbn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn3 rfbn2 rfbn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn4 rfbn3 rfbn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn5 rfbn4 rfbn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn6 rfbn5 rfbn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn7 rfbn6 rfbn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn8 rfbn7 rfbn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn9 rfbn8 rfbn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn10 rfbn9 rfbn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn11 rfbn10 rfbn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn12 rfbn11 rfbn12 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn13 rfbn12 rfbn13 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn14 rfbn13 rfbn14 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn15 rfbn14 rfbn15 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn16 rfbn15 rfbn16 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn17 rfbn16 rfbn17 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn18 rfbn17 rfbn18 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn19 rfbn18 rfbn19 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn20 rfbn19 rfbn20 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn21 rfbn20 rfbn21 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn22 rfbn21 rfbn22 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn23 rfbn22 rfbn23 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn24 rfbn23 rfbn24 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn25 rfbn24 rfbn25 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn26 rfbn25 rfbn26 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn27 rfbn26 rfbn27 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn28 rfbn27 rfbn28 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn29 rfbn28 rfbn29 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn30 rfbn29 rfbn30 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn31 rfbn30 rfbn31 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn32 rfbn31 rfbn32 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn33 rfbn32 rfbn33 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn34 rfbn33 rfbn34 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn35 rfbn34 rfbn35 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn36 rfbn35 rfbn36 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn37 rfbn36 rfbn37 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn38 rfbn37 rfbn38 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn39 rfbn38 rfbn39 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn40 rfbn39 rfbn40 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn41 rfbn40 rfbn41 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn42 rfbn41 rfbn42 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn43 rfbn42 rfbn43 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn44 rfbn43 rfbn44 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn45 rfbn44 rfbn45 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn46 rfbn45 rfbn46 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn47 rfbn46 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
+xrinp1 INP rinp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp2 rinp1 rinp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp3 rinp2 rinp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp4 rinp3 rinp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp5 rinp4 rinp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp6 rinp5 rinp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp7 rinp6 rinp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp8 rinp7 rinp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp9 rinp8 rinp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp10 rinp9 rinp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp11 rinp10 rinp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp12 rinp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn1 INN rinn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn2 rinn1 rinn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn3 rinn2 rinn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn4 rinn3 rinn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn5 rinn4 rinn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn6 rinn5 rinn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn7 rinn6 rinn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn8 rinn7 rinn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn9 rinn8 rinn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn10 rinn9 rinn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn11 rinn10 rinn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn12 rinn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp1 OUTP rfbp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp2 rfbp1 rfbp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp3 rfbp2 rfbp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp4 rfbp3 rfbp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp5 rfbp4 rfbp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp6 rfbp5 rfbp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp7 rfbp6 rfbp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp8 rfbp7 rfbp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp9 rfbp8 rfbp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp10 rfbp9 rfbp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp11 rfbp10 rfbp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp12 rfbp11 rfbp12 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp13 rfbp12 rfbp13 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp14 rfbp13 rfbp14 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp15 rfbp14 rfbp15 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp16 rfbp15 rfbp16 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp17 rfbp16 rfbp17 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp18 rfbp17 rfbp18 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp19 rfbp18 rfbp19 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp20 rfbp19 rfbp20 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp21 rfbp20 rfbp21 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp22 rfbp21 rfbp22 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp23 rfbp22 rfbp23 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp24 rfbp23 rfbp24 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp25 rfbp24 rfbp25 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp26 rfbp25 rfbp26 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp27 rfbp26 rfbp27 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp28 rfbp27 rfbp28 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp29 rfbp28 rfbp29 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp30 rfbp29 rfbp30 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp31 rfbp30 rfbp31 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp32 rfbp31 rfbp32 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp33 rfbp32 rfbp33 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp34 rfbp33 rfbp34 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp35 rfbp34 rfbp35 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp36 rfbp35 rfbp36 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp37 rfbp36 rfbp37 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp38 rfbp37 rfbp38 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp39 rfbp38 rfbp39 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp40 rfbp39 rfbp40 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp41 rfbp40 rfbp41 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp42 rfbp41 rfbp42 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp43 rfbp42 rfbp43 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp44 rfbp43 rfbp44 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp45 rfbp44 rfbp45 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp46 rfbp45 rfbp46 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp47 rfbp46 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn1 OUTN rfbn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn2 rfbn1 rfbn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn3 rfbn2 rfbn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn4 rfbn3 rfbn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn5 rfbn4 rfbn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn6 rfbn5 rfbn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn7 rfbn6 rfbn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn8 rfbn7 rfbn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn9 rfbn8 rfbn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn10 rfbn9 rfbn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn11 rfbn10 rfbn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn12 rfbn11 rfbn12 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn13 rfbn12 rfbn13 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn14 rfbn13 rfbn14 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn15 rfbn14 rfbn15 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn16 rfbn15 rfbn16 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn17 rfbn16 rfbn17 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn18 rfbn17 rfbn18 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn19 rfbn18 rfbn19 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn20 rfbn19 rfbn20 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn21 rfbn20 rfbn21 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn22 rfbn21 rfbn22 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn23 rfbn22 rfbn23 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn24 rfbn23 rfbn24 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn25 rfbn24 rfbn25 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn26 rfbn25 rfbn26 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn27 rfbn26 rfbn27 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn28 rfbn27 rfbn28 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn29 rfbn28 rfbn29 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn30 rfbn29 rfbn30 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn31 rfbn30 rfbn31 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn32 rfbn31 rfbn32 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn33 rfbn32 rfbn33 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn34 rfbn33 rfbn34 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn35 rfbn34 rfbn35 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn36 rfbn35 rfbn36 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn37 rfbn36 rfbn37 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn38 rfbn37 rfbn38 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn39 rfbn38 rfbn39 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn40 rfbn39 rfbn40 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn41 rfbn40 rfbn41 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn42 rfbn41 rfbn42 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn43 rfbn42 rfbn43 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn44 rfbn43 rfbn44 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn45 rfbn44 rfbn45 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn46 rfbn45 rfbn46 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn47 rfbn46 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
 
 * cancels the feedback strings' distributed lead (N*Cu/6)
 xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
@@ -154,8 +154,8 @@ xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * output resistors, the loop-gain probe points
-xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 mult=2 m=2
-xroutn OUTIN OUTN AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 mult=2 m=2
+xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
+xroutn OUTIN OUTN AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
 
 * common-mode feedback
 xrcmp OUTP CMS AVSS sky130_fd_pr__res_high_po w=0.69 l=80
