@@ -37,6 +37,15 @@ xcdacua unpa unna topupa topuna tgonua tgonbua 0
 + 0 0 0 0 0 0 0 0 dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd
 + vref dvdd avdd 0 lesgain_cdac
 
+* The switch controls at their levels while tracking. From 0 V the top-plate and input switches
+* are off, the plates and top plates have no conducting path, and Newton fails at ff_cold.
+.nodeset v(xsamplerha.trackb)=0 v(xsamplerha.top_on)={vdd} v(xsamplerha.delay1)=0 v(xsamplerha.delay2)={vdd}
++ v(xsamplerha.delay3)=0 v(xsamplerha.delay4)={vdd} v(tgonha)={vdd} v(tgonbha)=0
++ v(xcdacha.enable_b)={vdd} v(xcdacha.enable)=0
+.nodeset v(xsamplerua.trackb)=0 v(xsamplerua.top_on)={vdd} v(xsamplerua.delay1)=0 v(xsamplerua.delay2)={vdd}
++ v(xsamplerua.delay3)=0 v(xsamplerua.delay4)={vdd} v(tgonua)={vdd} v(tgonbua)=0
++ v(xcdacua.enable_b)={vdd} v(xcdacua.enable)=0
+
 * copy o: the same drivers unloaded
 iibiaso 0 ibsrco 20u
 ribiaso ibsrco 0 10meg
@@ -49,6 +58,14 @@ rsrcpo srcpo inpo 50
 rsrcno srcno inno 50
 xhgo inpo inno hgpo hgno vmido vbno vbto vclno vclpo avdd 0 lesgain_driver_hg
 xunityo inpo inno unpo unno vmido vbno vbto avdd 0 lesgain_driver_unity
+
+* Starts of the drivers' first-stage outputs, the gates of their output devices, set at each
+* input point from an operating point found the slow way (see .control). Newton finds no
+* operating point from 0 V there.
+.param start_hga1=0 start_hga2=0 start_unitya1=0 start_unitya2=0
+.param start_hgo1=0 start_hgo2=0 start_unityo1=0 start_unityo2=0
+.nodeset v(xhga.d1)={start_hga1} v(xhga.d2)={start_hga2} v(xunitya.d1)={start_unitya1} v(xunitya.d2)={start_unitya2}
+.nodeset v(xhgo.d1)={start_hgo1} v(xhgo.d2)={start_hgo2} v(xunityo.d1)={start_unityo1} v(xunityo.d2)={start_unityo2}
 
 * probes across the output resistors: series (n) and shunt (s), each side
 inhgpa xhga.outip hgpa dc 0 ac 0
@@ -89,6 +106,33 @@ while k < length(points)
   set point = $&k
   let vp = vcm + points[k]/2
   let vn = vcm - points[k]/2
+  alter vsrcpa dc = vp
+  alter vsrcna dc = vn
+  alter vsrcpo dc = vp
+  alter vsrcno dc = vn
+
+  * One operating point at this input by gmin or source stepping, whose first-stage outputs
+  * start every analysis below, so each converges in a few Newton steps (at +-0.8 V, with the
+  * high-gain clamps conducting, they still need gmin stepping). reset keeps the mismatch sample
+  * and drops the alters, so the input is set again.
+  op
+  let start = v(xhga.d1)
+  alterparam start_hga1 = $&start
+  let start = v(xhga.d2)
+  alterparam start_hga2 = $&start
+  let start = v(xunitya.d1)
+  alterparam start_unitya1 = $&start
+  let start = v(xunitya.d2)
+  alterparam start_unitya2 = $&start
+  let start = v(xhgo.d1)
+  alterparam start_hgo1 = $&start
+  let start = v(xhgo.d2)
+  alterparam start_hgo2 = $&start
+  let start = v(xunityo.d1)
+  alterparam start_unityo1 = $&start
+  let start = v(xunityo.d2)
+  alterparam start_unityo2 = $&start
+  reset
   alter vsrcpa dc = vp
   alter vsrcna dc = vn
   alter vsrcpo dc = vp

@@ -22,6 +22,11 @@ rsrcn srcn inn 50
 xhg inp inn hgp hgn vmid vbn vbt vcln vclp avdd 0 lesgain_driver_hg
 xunity inp inn unp unn vmid vbn vbt avdd 0 lesgain_driver_unity
 
+* Starts of the first-stage outputs, the gates of the output devices, set from the first
+* operating point in .control. Newton finds no operating point from 0 V there.
+.param start_hg1=0 start_hg2=0 start_unity1=0 start_unity2=0
+.nodeset v(xhg.d1)={start_hg1} v(xhg.d2)={start_hg2} v(xunity.d1)={start_unity1} v(xunity.d2)={start_unity2}
+
 * both arrays tracking
 xsamplerh avdd tophp tophn vmid tgonh tgonbh avdd 0 lesgain_sampler
 xcdach hgp hgn tophp tophn tgonh tgonbh 0
@@ -34,9 +39,37 @@ xcdacu unp unn topup topun tgonu tgonbu 0
 + 0 0 0 0 0 0 0 0 dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd
 + vref dvdd avdd 0 lesgain_cdac
 
+* The switch controls at their levels while tracking. From 0 V the top-plate and input switches
+* are off, the plates and top plates have no conducting path, and Newton fails at ff_cold.
+.nodeset v(xsamplerh.trackb)=0 v(xsamplerh.top_on)={vdd} v(xsamplerh.delay1)=0 v(xsamplerh.delay2)={vdd}
++ v(xsamplerh.delay3)=0 v(xsamplerh.delay4)={vdd} v(tgonh)={vdd} v(tgonbh)=0
++ v(xcdach.enable_b)={vdd} v(xcdach.enable)=0
+.nodeset v(xsampleru.trackb)=0 v(xsampleru.top_on)={vdd} v(xsampleru.delay1)=0 v(xsampleru.delay2)={vdd}
++ v(xsampleru.delay3)=0 v(xsampleru.delay4)={vdd} v(tgonu)={vdd} v(tgonbu)=0
++ v(xcdacu.enable_b)={vdd} v(xcdacu.enable)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Newton finds no operating point from 0 V on the gates of the drivers' output devices (the
+* first-stage outputs d1 and d2), and once a sweep point has needed source stepping every later
+* point needs it too: each of the 14 operating points took 100 to 190 s. So one operating point
+* is found the slow way (source stepping here), and every analysis after it starts from its
+* first-stage outputs and converges in a few Newton steps. reset keeps the mismatch sample.
+op
+let start_hg1 = v(xhg.d1)
+let start_hg2 = v(xhg.d2)
+let start_unity1 = v(xunity.d1)
+let start_unity2 = v(xunity.d2)
+alterparam start_hg1 = $&start_hg1
+alterparam start_hg2 = $&start_hg2
+alterparam start_unity1 = $&start_unity1
+alterparam start_unity2 = $&start_unity2
+reset
+* Newton from that start converges in a few steps, so a tight tolerance costs little and
+* keeps the dc slopes to a few parts in 1e6
+option reltol=1e-6
 save v(avdd) v(inp) v(inn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
 
 * dc transfer over +-1/8 of full scale at the pins, with some margin for the source drop
