@@ -702,11 +702,11 @@ HG_FETS = [
 ]
 
 HG_STRINGS = {
-    # name   units  from    to
-    "rinp": (12,    "INP",  "SP"),
-    "rinn": (12,    "INN",  "SN"),
-    "rfbp": (47,    "OUTP", "SP"),
-    "rfbn": (47,    "OUTN", "SN"),
+    # name   units  first   last
+    "rinp": (12,    "SP",   "INP"),
+    "rinn": (12,    "SN",   "INN"),
+    "rfbp": (47,    "SP",   "OUTP"),
+    "rfbn": (47,    "SN",   "OUTN"),
 }
 HG_STRING_UNIT = (5.73, 4.4, 2)
 
@@ -748,9 +748,9 @@ def driver(name, ports, fet_rows, strings, string_unit, string_row_count, resist
     if listed != set(units):
         raise ValueError(f"{name}: resistors not placed: {', '.join(sorted(set(units) - listed))}")
     block.res_row([unit for names in DRIVER_RES_ROW for unit in interleaved(units, names)], 0.69)
+    block.mim_row([(w, l, top, bottom) for _, w, l, top, bottom in mims])
     for sequence in chain_rows(strings, string_row_count, string_unit):
         block.res_row(sequence, string_unit[0])
-    block.mim_row([(w, l, top, bottom) for _, w, l, top, bottom in mims])
     return block
 
 
@@ -786,11 +786,11 @@ UNITY_FETS = [
 ]
 
 UNITY_STRINGS = {
-    # name   units  from    to
-    "rinp": (12,    "INP",  "SP"),
-    "rinn": (12,    "INN",  "SN"),
-    "rfbp": (12,    "OUTP", "SP"),
-    "rfbn": (12,    "OUTN", "SN"),
+    # name   units  first   last
+    "rinp": (12,    "SP",   "INP"),
+    "rinn": (12,    "SN",   "INN"),
+    "rfbp": (12,    "SP",   "OUTP"),
+    "rfbn": (12,    "SN",   "OUTN"),
 }
 UNITY_STRING_UNIT = (5.73, 4.4, 2)
 
