@@ -1,54 +1,54 @@
 .subckt lesgain_driver_unity INP INN OUTP OUTN VMID VBN VBT AVDD AVSS
 
 * input and feedback strings, units of two 5.73 x 4.4 um strips
-xrinp1 INP rinp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp2 rinp1 rinp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp3 rinp2 rinp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp4 rinp3 rinp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp5 rinp4 rinp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp6 rinp5 rinp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp7 rinp6 rinp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp8 rinp7 rinp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp9 rinp8 rinp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp10 rinp9 rinp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp11 rinp10 rinp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinp12 rinp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn1 INN rinn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn2 rinn1 rinn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn3 rinn2 rinn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn4 rinn3 rinn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn5 rinn4 rinn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn6 rinn5 rinn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn7 rinn6 rinn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn8 rinn7 rinn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn9 rinn8 rinn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn10 rinn9 rinn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn11 rinn10 rinn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrinn12 rinn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp1 OUTP rfbp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp2 rfbp1 rfbp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp3 rfbp2 rfbp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp4 rfbp3 rfbp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp5 rfbp4 rfbp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp6 rfbp5 rfbp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp7 rfbp6 rfbp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp8 rfbp7 rfbp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp9 rfbp8 rfbp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp10 rfbp9 rfbp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp11 rfbp10 rfbp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbp12 rfbp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn1 OUTN rfbn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn2 rfbn1 rfbn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn3 rfbn2 rfbn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn4 rfbn3 rfbn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn5 rfbn4 rfbn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn6 rfbn5 rfbn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn7 rfbn6 rfbn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn8 rfbn7 rfbn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn9 rfbn8 rfbn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn10 rfbn9 rfbn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn11 rfbn10 rfbn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
-xrfbn12 rfbn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 mult=2 m=2
+xrinp1 INP rinp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp2 rinp1 rinp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp3 rinp2 rinp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp4 rinp3 rinp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp5 rinp4 rinp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp6 rinp5 rinp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp7 rinp6 rinp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp8 rinp7 rinp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp9 rinp8 rinp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp10 rinp9 rinp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp11 rinp10 rinp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinp12 rinp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn1 INN rinn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn2 rinn1 rinn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn3 rinn2 rinn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn4 rinn3 rinn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn5 rinn4 rinn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn6 rinn5 rinn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn7 rinn6 rinn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn8 rinn7 rinn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn9 rinn8 rinn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn10 rinn9 rinn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn11 rinn10 rinn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrinn12 rinn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp1 OUTP rfbp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp2 rfbp1 rfbp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp3 rfbp2 rfbp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp4 rfbp3 rfbp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp5 rfbp4 rfbp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp6 rfbp5 rfbp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp7 rfbp6 rfbp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp8 rfbp7 rfbp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp9 rfbp8 rfbp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp10 rfbp9 rfbp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp11 rfbp10 rfbp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbp12 rfbp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn1 OUTN rfbn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn2 rfbn1 rfbn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn3 rfbn2 rfbn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn4 rfbn3 rfbn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn5 rfbn4 rfbn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn6 rfbn5 rfbn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn7 rfbn6 rfbn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn8 rfbn7 rfbn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn9 rfbn8 rfbn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn10 rfbn9 rfbn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn11 rfbn10 rfbn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+xrfbn12 rfbn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
 
 * cancels the feedback strings' distributed lead (N*Cu/6)
 xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
@@ -58,18 +58,31 @@ xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xcwsp SP AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcwsn SN AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* first stage
-xm1 D1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=16.25 l=0.5 nf=3 ad=3.142 as=3.142 pd=6.577 ps=6.577  $ 13/32 of the high-gain pair
-xm2 D2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=16.25 l=0.5 nf=3 ad=3.142 as=3.142 pd=6.577 ps=6.577
-xm0 TAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=21 m=21  $ 21 units, sets beta*gbw equal to the high-gain path's
-xm3 D1 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=23 m=23  $ half the tail and m14 in cmfb diode units
-xm4 D2 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=23 m=23
+* first stage, telescopic for dc gain
+xm1 X1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=3 ad=3.691 as=3.691 pd=1.16 ps=13.89  $ the high-gain pair's current density
+xm2 X2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=3 ad=3.691 as=3.691 pd=1.16 ps=13.89
+xm0 TAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=21 m=21  $ 21 units, beta*gbw near the high-gain path's
+xm16 D1 VCN X1 AVSS sky130_fd_pr__nfet_01v8_lvt w=9.545 l=0.25 nf=2 ad=1.384 as=2.768 pd=0.58 ps=10.71  $ short, keeps the pole at x1 far above the clamped crossover
+xm17 D2 VCN X2 AVSS sky130_fd_pr__nfet_01v8_lvt w=9.545 l=0.25 nf=2 ad=1.384 as=2.768 pd=0.58 ps=10.71
+xm20 D1 VCP Y1 AVDD sky130_fd_pr__pfet_01v8_lvt w=19.09 l=1 nf=4 ad=2.768 as=4.152 pd=1.16 ps=11.29  $ long, for output resistance
+xm21 D2 VCP Y2 AVDD sky130_fd_pr__pfet_01v8_lvt w=19.09 l=1 nf=4 ad=2.768 as=4.152 pd=1.16 ps=11.29
+xm3 Y1 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=23 m=23  $ half the tail and m14 in cmfb diode units
+xm4 Y2 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=23 m=23
+
+* cascode gates
+* VCN rides on TAIL, so the pair keeps its drain-source voltage over the input
+* common mode. The standard-vt diode against the lvt cascode sets about 0.17 V
+* there, which still leaves the cascode saturated at ss -40 C, where m5 takes 1 V.
+xm18 VCN VCN TAIL AVSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ standard vt against the lvt cascode
+xm19 VCN CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2  $ two cmfb diode units
+xm22 VCP VCP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.3 V across m3 and m4
+xm23 VCP VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one tail unit
 
 * With both outputs low the clamps drag the summing nodes below the pair's
-* threshold and the loads turn off. These sinks then pull D1 and D2 down, so
-* the output stage lifts the outputs out of that state.
-xm14 D1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA
-xm15 D2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* threshold and the loads turn off. These sinks then pull D1 and D2 down
+* through the cascodes, so the output stage lifts the outputs out of that state.
+xm14 X1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA
+xm15 X2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * second stage
 xm5 OUTIN D1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54  $ short, keeps the second pole high
@@ -80,13 +93,14 @@ xm8 OUTIP VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.
 * nulling resistors, zero placed for the clamped loop
 xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=5.7
 xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=5.7
-* slightly larger than the high-gain path's, to match the group delays
-xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* 4 % above the high-gain path's. The heavier feedback load lowers the output
+* stage's gain, and this trim sets the two group delays equal across the corners.
+xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 
 * output resistors, the loop-gain probe points
-xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 mult=2 m=2
-xroutn OUTIN OUTN AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 mult=2 m=2
+xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
+xroutn OUTIN OUTN AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
 
 * common-mode feedback
 xrcmp OUTP CMS AVSS sky130_fd_pr__res_high_po w=0.69 l=80
