@@ -5,7 +5,8 @@ lesgain loop: differential and common-mode loop gains of both drivers, array on 
 * output pin (xroutp, xroutn). A current across the resistor stands for a series
 * voltage of I*R, a current into the pin is the shunt injection, and the two runs
 * give Middlebrook's double-injection loop gain. R is found from the step that a
-* 1 uA probe current makes at DC.
+* 20 uA probe current makes at DC. A 1 uA step is about 64 uV, below the operating
+* point's tolerance, and gave R with the wrong sign in the clamped state.
 
 .param vcm=0.9
 
@@ -72,7 +73,7 @@ isunityno 0 unno dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-let iprobe = 1u
+let iprobe = 20u
 let vcm = 0.9
 
 * differential pin voltages; from 0.3 V on the high-gain clamps conduct
@@ -129,7 +130,7 @@ while k < length(points)
   alter inhgna acmag = -1
   alter inhgpo acmag = 1
   alter inhgno acmag = -1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   set vplot = "$curplot"
   let vb = (v(hgpa) - v(hgna))
   let rv_on = (vb - ({$opplot}.rhgpa + {$opplot}.rhgna))/vb
@@ -143,7 +144,7 @@ while k < length(points)
   alter inhgno acmag = 0
   alter ishgpo acmag = 1
   alter ishgno acmag = -1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   let ia = (v(hgpa) - v(xhga.outip))/{$opplot}.rhgpa - (v(hgna) - v(xhga.outin))/{$opplot}.rhgna
   let ri_on = ia/(2 - ia)
   let ia = (v(hgpo) - v(xhgo.outip))/{$opplot}.rhgpo - (v(hgno) - v(xhgo.outin))/{$opplot}.rhgno
@@ -167,7 +168,7 @@ while k < length(points)
   alter inhgna acmag = 1
   alter inhgpo acmag = 1
   alter inhgno acmag = 1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   set vplot = "$curplot"
   let vb = (v(hgpa) + v(hgna))
   let rv_on = (vb - ({$opplot}.rhgpa + {$opplot}.rhgna))/vb
@@ -181,7 +182,7 @@ while k < length(points)
   alter inhgno acmag = 0
   alter ishgpo acmag = 1
   alter ishgno acmag = 1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   let ia = (v(hgpa) - v(xhga.outip))/{$opplot}.rhgpa + (v(hgna) - v(xhga.outin))/{$opplot}.rhgna
   let ri_on = ia/(2 - ia)
   let ia = (v(hgpo) - v(xhgo.outip))/{$opplot}.rhgpo + (v(hgno) - v(xhgo.outin))/{$opplot}.rhgno
@@ -205,7 +206,7 @@ while k < length(points)
   alter inunityna acmag = -1
   alter inunitypo acmag = 1
   alter inunityno acmag = -1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   set vplot = "$curplot"
   let vb = (v(unpa) - v(unna))
   let rv_on = (vb - ({$opplot}.runitypa + {$opplot}.runityna))/vb
@@ -219,7 +220,7 @@ while k < length(points)
   alter inunityno acmag = 0
   alter isunitypo acmag = 1
   alter isunityno acmag = -1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   let ia = (v(unpa) - v(xunitya.outip))/{$opplot}.runitypa - (v(unna) - v(xunitya.outin))/{$opplot}.runityna
   let ri_on = ia/(2 - ia)
   let ia = (v(unpo) - v(xunityo.outip))/{$opplot}.runitypo - (v(unno) - v(xunityo.outin))/{$opplot}.runityno
@@ -243,7 +244,7 @@ while k < length(points)
   alter inunityna acmag = 1
   alter inunitypo acmag = 1
   alter inunityno acmag = 1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   set vplot = "$curplot"
   let vb = (v(unpa) + v(unna))
   let rv_on = (vb - ({$opplot}.runitypa + {$opplot}.runityna))/vb
@@ -257,7 +258,7 @@ while k < length(points)
   alter inunityno acmag = 0
   alter isunitypo acmag = 1
   alter isunityno acmag = 1
-  ac dec 20 10k 5g
+  ac dec 20 10 5g
   let ia = (v(unpa) - v(xunitya.outip))/{$opplot}.runitypa + (v(unna) - v(xunitya.outin))/{$opplot}.runityna
   let ri_on = ia/(2 - ia)
   let ia = (v(unpo) - v(xunityo.outip))/{$opplot}.runitypo + (v(unno) - v(xunityo.outin))/{$opplot}.runityno
