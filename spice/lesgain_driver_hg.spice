@@ -124,10 +124,6 @@ xrfbn47 rfbn46 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
 xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* summing node wiring
-xcwsp SP AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcwsn SN AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
 * first stage, telescopic for dc gain
 xm1 X1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9  $ weak inversion, gm/id near 20
 xm2 X2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9

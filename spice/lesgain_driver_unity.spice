@@ -54,10 +54,6 @@ xrfbn12 rfbn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
 xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 
-* summing node wiring
-xcwsp SP AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcwsn SN AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
 * first stage, telescopic for dc gain
 xm1 X1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=3 ad=3.691 as=3.691 pd=1.16 ps=13.89  $ the high-gain pair's current density
 xm2 X2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=3 ad=3.691 as=3.691 pd=1.16 ps=13.89
