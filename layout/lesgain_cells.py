@@ -662,9 +662,9 @@ def interleaved(units, names):
 
 # both drivers: fet rows bottom up, each group shares one diffusion and is interleaved
 DRIVER_FET_ROWS = [
-    [["m7", "m8"], ["m0", "m11", "m14", "m15"], ["mcnp"], ["mcnn"]],
-    [["m1", "m2"], ["m9", "m10"]],
-    [["m3", "m4", "m12", "m13"]],
+    [["m7", "m8"], ["m0", "m11", "m14", "m15", "m23"], ["mcnp"], ["mcnn"]],
+    [["m1", "m2"], ["m16", "m17"], ["m18"], ["m9", "m10"]],
+    [["m3", "m4", "m12", "m13", "m19"], ["m20", "m21"], ["m22"]],
     [["m5", "m6"], ["mcpp"], ["mcpn"]],
 ]
 # nets of the feedback networks, kept a track apart from their neighbours in every channel
@@ -679,13 +679,21 @@ HG_PORTS = ["INP", "INN", "OUTP", "OUTN", "VMID", "VBN", "VBT", "VCLN", "VCLP", 
 
 HG_FETS = [
     # name   type                w    l     nf  units  d        g        s       b
-    ("m1",   "nfet_01v8_lvt",    40,  0.5,  8,  1,     "D1",    "SP",    "TAIL", "AVSS"),
-    ("m2",   "nfet_01v8_lvt",    40,  0.5,  8,  1,     "D2",    "SN",    "TAIL", "AVSS"),
+    ("m1",   "nfet_01v8_lvt",    40,  0.5,  8,  1,     "X1",    "SP",    "TAIL", "AVSS"),
+    ("m2",   "nfet_01v8_lvt",    40,  0.5,  8,  1,     "X2",    "SN",    "TAIL", "AVSS"),
     ("m0",   "nfet_01v8",        3,   2,    1,  44,    "TAIL",  "VBT",   "AVSS", "AVSS"),
-    ("m3",   "pfet_01v8_lvt",    0.5, 1,    1,  46,    "D1",    "CMFB",  "AVDD", "AVDD"),
-    ("m4",   "pfet_01v8_lvt",    0.5, 1,    1,  46,    "D2",    "CMFB",  "AVDD", "AVDD"),
-    ("m14",  "nfet_01v8",        3,   2,    1,  1,     "D1",    "VBT",   "AVSS", "AVSS"),
-    ("m15",  "nfet_01v8",        3,   2,    1,  1,     "D2",    "VBT",   "AVSS", "AVSS"),
+    ("m16",  "nfet_01v8_lvt",    20,  0.25, 4,  1,     "D1",    "VCN",   "X1",   "AVSS"),
+    ("m17",  "nfet_01v8_lvt",    20,  0.25, 4,  1,     "D2",    "VCN",   "X2",   "AVSS"),
+    ("m20",  "pfet_01v8_lvt",    40,  1,    8,  1,     "D1",    "VCP",   "Y1",   "AVDD"),
+    ("m21",  "pfet_01v8_lvt",    40,  1,    8,  1,     "D2",    "VCP",   "Y2",   "AVDD"),
+    ("m3",   "pfet_01v8_lvt",    0.5, 1,    1,  46,    "Y1",    "CMFB",  "AVDD", "AVDD"),
+    ("m4",   "pfet_01v8_lvt",    0.5, 1,    1,  46,    "Y2",    "CMFB",  "AVDD", "AVDD"),
+    ("m18",  "nfet_01v8",        1,   3,    1,  1,     "VCN",   "VCN",   "TAIL", "AVSS"),
+    ("m19",  "pfet_01v8_lvt",    0.5, 1,    1,  2,     "VCN",   "CMFB",  "AVDD", "AVDD"),
+    ("m22",  "pfet_01v8_lvt",    0.5, 3,    1,  1,     "VCP",   "VCP",   "AVDD", "AVDD"),
+    ("m23",  "nfet_01v8",        3,   2,    1,  1,     "VCP",   "VBT",   "AVSS", "AVSS"),
+    ("m14",  "nfet_01v8",        3,   2,    1,  1,     "X1",    "VBT",   "AVSS", "AVSS"),
+    ("m15",  "nfet_01v8",        3,   2,    1,  1,     "X2",    "VBT",   "AVSS", "AVSS"),
     ("m5",   "pfet_01v8",        120, 0.15, 24, 1,     "OUTIN", "D1",    "AVDD", "AVDD"),
     ("m6",   "pfet_01v8",        120, 0.15, 24, 1,     "OUTIP", "D2",    "AVDD", "AVDD"),
     ("m7",   "nfet_01v8",        160, 0.5,  16, 1,     "OUTIN", "VBN",   "AVSS", "AVSS"),
@@ -712,8 +720,8 @@ HG_STRING_UNIT = (5.73, 4.4, 2)
 
 HG_RES = [
     # name     w     l    strips  a        b
-    ("rzn",    1,    5.7, 1,      "D1",    "ZN"),
-    ("rzp",    1,    5.7, 1,      "D2",    "ZP"),
+    ("rzn",    1,    4,   1,      "D1",    "ZN"),
+    ("rzp",    1,    4,   1,      "D2",    "ZP"),
     ("routp",  5.73, 1,   2,      "OUTIP", "OUTP"),
     ("routn",  5.73, 1,   2,      "OUTIN", "OUTN"),
     ("rcmp",   0.69, 80,  1,      "OUTP",  "CMS"),
@@ -727,10 +735,8 @@ HG_MIMS = [
     # name     w     l     top      bottom
     ("cleadp", 5.5,  5.5,  "OUTP",  "SP"),
     ("cleadn", 5.5,  5.5,  "OUTN",  "SN"),
-    ("cwsp",   2,    2,    "SP",    "AVSS"),
-    ("cwsn",   2,    2,    "SN",    "AVSS"),
-    ("ccn",    18.5, 18.5, "ZN",    "OUTIN"),
-    ("ccp",    18.5, 18.5, "ZP",    "OUTIP"),
+    ("ccn",    19,   19,   "ZN",    "OUTIN"),
+    ("ccp",    19,   19,   "ZP",    "OUTIP"),
     ("ccmp",   4,    4,    "OUTP",  "CMS"),
     ("ccmn",   4,    4,    "OUTN",  "CMS"),
     ("cref",   22,   22,   "CMREF", "AVSS"),
@@ -763,13 +769,21 @@ UNITY_PORTS = ["INP", "INN", "OUTP", "OUTN", "VMID", "VBN", "VBT", "AVDD", "AVSS
 
 UNITY_FETS = [
     # name   type                w      l     nf  units  d        g        s       b
-    ("m1",   "nfet_01v8_lvt",    16.25, 0.5,  3,  1,     "D1",    "SP",    "TAIL", "AVSS"),
-    ("m2",   "nfet_01v8_lvt",    16.25, 0.5,  3,  1,     "D2",    "SN",    "TAIL", "AVSS"),
+    ("m1",   "nfet_01v8_lvt",    19.09, 0.5,  3,  1,     "X1",    "SP",    "TAIL", "AVSS"),
+    ("m2",   "nfet_01v8_lvt",    19.09, 0.5,  3,  1,     "X2",    "SN",    "TAIL", "AVSS"),
     ("m0",   "nfet_01v8",        3,     2,    1,  21,    "TAIL",  "VBT",   "AVSS", "AVSS"),
-    ("m3",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "D1",    "CMFB",  "AVDD", "AVDD"),
-    ("m4",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "D2",    "CMFB",  "AVDD", "AVDD"),
-    ("m14",  "nfet_01v8",        3,     2,    1,  1,     "D1",    "VBT",   "AVSS", "AVSS"),
-    ("m15",  "nfet_01v8",        3,     2,    1,  1,     "D2",    "VBT",   "AVSS", "AVSS"),
+    ("m16",  "nfet_01v8_lvt",    9.545, 0.25, 2,  1,     "D1",    "VCN",   "X1",   "AVSS"),
+    ("m17",  "nfet_01v8_lvt",    9.545, 0.25, 2,  1,     "D2",    "VCN",   "X2",   "AVSS"),
+    ("m20",  "pfet_01v8_lvt",    19.09, 1,    4,  1,     "D1",    "VCP",   "Y1",   "AVDD"),
+    ("m21",  "pfet_01v8_lvt",    19.09, 1,    4,  1,     "D2",    "VCP",   "Y2",   "AVDD"),
+    ("m3",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "Y1",    "CMFB",  "AVDD", "AVDD"),
+    ("m4",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "Y2",    "CMFB",  "AVDD", "AVDD"),
+    ("m18",  "nfet_01v8",        1,     3,    1,  1,     "VCN",   "VCN",   "TAIL", "AVSS"),
+    ("m19",  "pfet_01v8_lvt",    0.5,   1,    1,  2,     "VCN",   "CMFB",  "AVDD", "AVDD"),
+    ("m22",  "pfet_01v8_lvt",    0.5,   3,    1,  1,     "VCP",   "VCP",   "AVDD", "AVDD"),
+    ("m23",  "nfet_01v8",        3,     2,    1,  1,     "VCP",   "VBT",   "AVSS", "AVSS"),
+    ("m14",  "nfet_01v8",        3,     2,    1,  1,     "X1",    "VBT",   "AVSS", "AVSS"),
+    ("m15",  "nfet_01v8",        3,     2,    1,  1,     "X2",    "VBT",   "AVSS", "AVSS"),
     ("m5",   "pfet_01v8",        120,   0.15, 24, 1,     "OUTIN", "D1",    "AVDD", "AVDD"),
     ("m6",   "pfet_01v8",        120,   0.15, 24, 1,     "OUTIP", "D2",    "AVDD", "AVDD"),
     ("m7",   "nfet_01v8",        160,   0.5,  16, 1,     "OUTIN", "VBN",   "AVSS", "AVSS"),
@@ -811,10 +825,8 @@ UNITY_MIMS = [
     # name     w     l     top      bottom
     ("cleadp", 2.65, 2.65, "OUTP",  "SP"),
     ("cleadn", 2.65, 2.65, "OUTN",  "SN"),
-    ("cwsp",   2,    2,    "SP",    "AVSS"),
-    ("cwsn",   2,    2,    "SN",    "AVSS"),
-    ("ccn",    19.2, 19.2, "ZN",    "OUTIN"),
-    ("ccp",    19.2, 19.2, "ZP",    "OUTIP"),
+    ("ccn",    19.4, 19.4, "ZN",    "OUTIN"),
+    ("ccp",    19.4, 19.4, "ZP",    "OUTIP"),
     ("ccmp",   4,    4,    "OUTP",  "CMS"),
     ("ccmn",   4,    4,    "OUTN",  "CMS"),
     ("cref",   22,   22,   "CMREF", "AVSS"),
