@@ -50,6 +50,7 @@ class Sheet:
         self.dx = dx
         self.dy = dy
         self.pins = []
+        self.drops = []
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
@@ -73,6 +74,11 @@ class Sheet:
     def pin(self, net, x, y):
         # a met1 strap will run from (x, y) up to the channel above the row
         self.pins.append((net, snap(x + self.dx), snap(y + self.dy)))
+
+    def drop(self, net, x, y, slack=0.0):
+        # a met1 strap will run from (x, y) down to the channel below the row,
+        # moved right by up to slack to clear the straps rising into that channel
+        self.drops.append((net, snap(x + self.dx), snap(y + self.dy), slack))
 
     def label(self, text, x, y):
         index = self.layout.layer(*MET3_LABEL)
@@ -230,7 +236,7 @@ def draw_fet_group(sheet, kind, finger_width, length, fingers, low_net=None):
 
 
 # res_high_po strip unit
-def draw_res_unit(sheet, width, length, strips, top_net, bottom_net):
+def draw_strips(sheet, width, length, strips):
     body_bottom = HEAD
     body_top = HEAD + length
     poly_top = body_top + HEAD
@@ -258,12 +264,94 @@ def draw_res_unit(sheet, width, length, strips, top_net, bottom_net):
     if strips > 1:
         sheet.box(MET1, 0.02, 0.055, last_right - 0.02, 1.0)
         sheet.box(MET1, 0.02, poly_top - 1.0, last_right - 0.02, poly_top - 0.06)
+    return last_right, poly_top
+
+
+def draw_res_unit(sheet, width, length, strips, top_net, bottom_net):
+    last_right, poly_top = draw_strips(sheet, width, length, strips)
+
     # bottom head strap runs up the gap on the right
     strap_x = last_right + UNIT_GAP / 2
     sheet.box(MET1, last_right - 0.5, 0.055, strap_x + STRAP / 2, 1.0)
     sheet.pin(bottom_net, strap_x, 0.055)
     sheet.pin(top_net, width / 2, poly_top - 1.0)
     return last_right + UNIT_GAP, poly_top
+
+
+# series string of res_high_po units in one row
+def draw_string_row(sheet, unit, positions, dummy_width):
+    # positions left to right: (string, order in the row, bottom net, top net)
+    width, length, strips = unit
+    span = (strips - 1) * (width + STRIP_GAP) + width
+    pitch = span + UNIT_GAP
+    poly_top = length + 2 * HEAD
+    first = dummy_width + UNIT_GAP
+
+    def left(position):
+        return first + position * pitch
+
+    for position in range(len(positions)):
+        draw_strips(Sheet(sheet.layout, sheet.cell, sheet.dx + left(position), sheet.dy), width, length, strips)
+
+    # dummies, heads joined on the outer side
+    right_dummy = left(len(positions))
+    for x, strap in ((0.0, -0.4), (right_dummy, right_dummy + dummy_width + 0.4)):
+        draw_strips(Sheet(sheet.layout, sheet.cell, sheet.dx + x, sheet.dy), dummy_width, length, 1)
+        low, high = sorted((strap, x + dummy_width / 2))
+        sheet.box(MET1, low - STRAP / 2, 0.055, high + STRAP / 2, 1.0)
+        sheet.box(MET1, low - STRAP / 2, poly_top - 1.0, high + STRAP / 2, poly_top - 0.06)
+        sheet.box(MET1, strap - STRAP / 2, 0.055, strap + STRAP / 2, poly_top - 0.06)
+        sheet.pin("AVSS", x + dummy_width / 2, poly_top - 1.0)
+
+    chains = {}
+    for position, (name, order, bottom_net, top_net) in enumerate(positions):
+        chains.setdefault(name, []).append((order, position, bottom_net, top_net))
+
+    # series links: neighbours share a met1 bar, others jump over in met2
+    inner_top = set()
+    for name, units in chains.items():
+        units.sort()
+        for (order, a, _, _), (_, b, _, _) in zip(units, units[1:]):
+            top = order % 2 == 0
+            if abs(a - b) == 1:
+                low, high = sorted((a, b))
+                y1, y2 = (poly_top - 1.0, poly_top - 0.06) if top else (0.055, 1.0)
+                sheet.box(MET1, left(low) + span - 0.5, y1, left(high) + 0.5, y2)
+                if top:
+                    inner_top.add(low)
+                continue
+            via_y = poly_top + 0.2 if top else -0.2
+            centres = sorted((left(a) + span / 2, left(b) + span / 2))
+            for centre in centres:
+                if top:
+                    sheet.box(MET1, centre - STRAP / 2, poly_top - 1.0, centre + STRAP / 2, via_y + 0.2)
+                else:
+                    sheet.box(MET1, centre - STRAP / 2, via_y - 0.2, centre + STRAP / 2, 1.0)
+                sheet.box(VIA1, centre - 0.075, via_y - 0.075, centre + 0.075, via_y + 0.075)
+            sheet.box(MET2, centres[0] - 0.2, via_y - 0.15, centres[1] + 0.2, via_y + 0.15)
+
+    # row ends: entries drop to the channel below, exits rise to the channel above
+    exits = []
+    for name, units in chains.items():
+        order, position, bottom_net, _ = units[0]
+        sheet.drop(bottom_net, left(position) + width / 2, 1.0, span - width / 2 - 0.3)
+        order, position, bottom_net, top_net = units[-1]
+        if order % 2 == 0:
+            sheet.pin(top_net, left(position) + width / 2, poly_top - 1.0)
+        else:
+            exits.append((position, bottom_net))
+
+    # a bottom exit rises in a side gap that carries no top link, the most constrained first
+    straps = set()
+    exits.sort(key=lambda item: sum(gap not in inner_top for gap in (item[0], item[0] - 1)))
+    for position, bottom_net in exits:
+        gap = next(gap for gap in (position, position - 1) if gap not in inner_top and gap not in straps)
+        straps.add(gap)
+        strap_x = left(gap) + span + UNIT_GAP / 2
+        low, high = sorted((strap_x, left(position) + span / 2))
+        sheet.box(MET1, low - STRAP / 2, 0.055, high + STRAP / 2, 1.0)
+        sheet.pin(bottom_net, strap_x, 0.055)
+    return right_dummy + dummy_width + UNIT_GAP, poly_top
 
 
 # cap_mim_m3_1
@@ -307,7 +395,8 @@ def fet_table(rows):
 
 def res_units(rows, longest=12.0):
     # Long resistors are cut into equal series pieces, one unit each. Every cut
-    # adds the resistance of two heads to the extracted netlist.
+    # adds a head resistance and a node to the extracted netlist, so the
+    # drivers cut only above 50 um.
     units = {}
     for name, w, l, strips, a, b in rows:
         pieces = max(1, math.ceil(l / longest - 1e-9))
@@ -348,7 +437,7 @@ class Block:
             width, height = draw_fet_group(sheet, first["kind"], first["finger_width"], first["l"], fingers,
                                            low_net)
             items.append((sheet, width, height))
-        self.rows.append(("pfet" if kind.startswith("pfet") else "nfet", items))
+        self.rows.append(("pfet" if kind.startswith("pfet") else "nfet", items, 0.0))
 
     def res_row(self, sequence, dummy_width):
         items = []
@@ -361,7 +450,7 @@ class Block:
             sheet = Sheet(self.layout, self.child())
             pitch, height = draw_res_unit(sheet, *dummy)
             items.insert(end, (sheet, pitch, height))
-        self.rows.append(("res", items))
+        self.rows.append(("res", items, 0.0))
 
     def mim_row(self, caps):
         items = []
@@ -369,7 +458,13 @@ class Block:
             sheet = Sheet(self.layout, self.child(), dy=1.2)
             pitch, height = draw_mim(sheet, width, length, top_net, bottom_net)
             items.append((sheet, pitch, height + 1.2))
-        self.rows.append(("mim", items))
+        self.rows.append(("mim", items, 0.0))
+
+    def string_row(self, unit, positions, shift, dummy_width):
+        sheet = Sheet(self.layout, self.child())
+        width, height = draw_string_row(sheet, unit, positions, dummy_width)
+        pitch = (unit[2] - 1) * (unit[0] + STRIP_GAP) + unit[0] + UNIT_GAP
+        self.rows.append(("res", [(sheet, width, height)], shift * pitch))
 
     def check(self, names):
         missing = sorted(set(names) - self.placed)
@@ -382,23 +477,42 @@ class Block:
 
         # x placement inside each row
         placed = []
-        for kind, items in self.rows:
-            x = 1.0 if kind in ("nfet", "pfet") else 0.0
+        for kind, items, shift in self.rows:
+            x = (1.0 if kind in ("nfet", "pfet") else 0.0) + shift
             entries = []
             for item_sheet, width, height in items:
                 entries.append((item_sheet, x, height))
                 x += width + (DEVICE_GAP if kind in ("nfet", "pfet", "mim") else 0.0)
-            placed.append((kind, entries, x, max(entry[2] for entry in entries)))
+            placed.append((kind, entries, shift, x, max(entry[2] for entry in entries)))
 
         # channel contents, before the trunk column is known
+        # drops of a row are served by the channel below it
         channel_pins = []
-        for kind, entries, row_width, row_height in placed:
+        channel_drops = []
+        for kind, entries, shift, row_width, row_height in placed:
             pins = []
+            drops = []
             for item_sheet, x, height in entries:
                 pins += [(net, x + px, py) for net, px, py in item_sheet.pins]
+                drops += [(net, x + px, py, slack) for net, px, py, slack in item_sheet.drops]
             if kind in ("nfet", "pfet"):
                 pins.append(("AVSS" if kind == "nfet" else "AVDD", 0.3, 0.3))
             channel_pins.append(pins)
+            channel_drops.append(drops)
+        if channel_drops[0]:
+            raise ValueError(f"{self.name}: the first row has no channel below")
+        channel_drops = channel_drops[1:] + [[]]
+        for index, drops in enumerate(channel_drops):
+            moved = []
+            for net, px, py, slack in drops:
+                x = px
+                while any(other != net and abs(ox - x) < 0.6 for other, ox, _ in channel_pins[index] + moved):
+                    x = snap(x + 0.1)
+                    if x > px + slack:
+                        raise ValueError(f"{self.name}: no room for the {net} strap at x = {px:.2f}")
+                moved.append((net, x, py))
+            channel_drops[index] = moved
+        channel_pins = [pins + drops for pins, drops in zip(channel_pins, channel_drops)]
         channels_of = {}
         for index, pins in enumerate(channel_pins):
             for net, _, _ in pins:
@@ -452,10 +566,11 @@ class Block:
         # y placement, then devices, straps and tracks
         y = 0.0
         trunk_span = {}
-        for (kind, entries, row_width, row_height), pins, (spans, assigned, count) in zip(placed, channel_pins, tracks):
+        for (kind, entries, shift, row_width, row_height), pins, drops, (spans, assigned, count) in zip(
+                placed, channel_pins, channel_drops, tracks):
             for item_sheet, x, height in entries:
                 top.insert(db.DCellInstArray(item_sheet.cell.cell_index(), db.DTrans(snap(row_x + x), snap(y))))
-            self.row_layers(sheet, kind, entries, row_x, y, row_width, row_height)
+            self.row_layers(sheet, kind, entries, row_x + shift, y, row_width - shift, row_height)
             channel = y + row_height
             track_y = {net: snap(channel + 0.7 + assigned[net] * TRACK_PITCH) for net in spans}
             for net, (low, high) in spans.items():
@@ -465,13 +580,17 @@ class Block:
                     sheet.box(VIA2, trunk_x[net] - 0.1, ty - 0.1, trunk_x[net] + 0.1, ty + 0.1)
                     low_y, high_y = trunk_span.get(net, (ty, ty))
                     trunk_span[net] = (min(low_y, ty), max(high_y, ty))
+            next_y = channel + 1.0 + count * TRACK_PITCH + 0.4
             for net, px, py in pins:
                 ty = track_y[net]
                 sx = row_x + px
-                sheet.box(MET1, sx - STRAP / 2, y + py, sx + STRAP / 2, ty + 0.2)
+                if (net, px, py) in drops:
+                    sheet.box(MET1, sx - STRAP / 2, ty - 0.2, sx + STRAP / 2, next_y + py)
+                else:
+                    sheet.box(MET1, sx - STRAP / 2, y + py, sx + STRAP / 2, ty + 0.2)
                 sheet.box(VIA1, sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
-            y = channel + 1.0 + count * TRACK_PITCH + 0.4
-        width = row_x + max(entry[2] for entry in placed) + 1.0
+            y = next_y
+        width = row_x + max(entry[3] for entry in placed) + 1.0
         height = y
 
         # guard rings: substrate taps on AVSS, then an n-well ring on AVDD
@@ -599,54 +718,37 @@ def lesgain_bias():
     return block
 
 
-def string_rows(strings, rows):
-    # the upper half of the rows mirrors the lower half about the block centre
-    half = rows // 2
-    plan = [dict() for _ in range(half)]
-    extras = []
-    for name, count in strings:
-        per_half = count // 2
-        for row in range(half):
-            plan[row][name] = per_half // half + (1 if row < per_half % half else 0)
-        if count % 2:
-            extras.append(name)
-    lower = []
-    for counts in plan:
-        total = sum(counts.values())
-        placed = {name: 0 for name in counts}
-        sequence = []
-        for step in range(total):
-            best = max((name for name in counts if placed[name] < counts[name]),
-                       key=lambda name: (counts[name] * (step + 1) / total - placed[name], counts[name]))
-            placed[best] += 1
-            sequence.append(best)
-        lower.append(sequence)
-    upper = [sequence[::-1] for sequence in lower[::-1]]
-    layout = [list(sequence) for sequence in lower + upper]
-    for index, name in enumerate(extras):
-        if index % 2:
-            layout[-1].insert(0, name)
-        else:
-            layout[0].append(name)
-    return layout
-
-
-def chain_rows(strings, rows, unit):
-    # strings: name -> (count, first net, last net); units follow rows bottom up
-    layout = string_rows([(name, count) for name, (count, _, _) in strings.items()], rows)
-    nets = {}
-    for name, (count, first, last) in strings.items():
-        nets[name] = [first] + [f"{name}{index}" for index in range(1, count)] + [last]
+def string_plan(strings, rows):
+    # Each row holds a stretch of two matched strings in the order P N N P, so
+    # every series link spans one or three units. Rows alternate in direction,
+    # so a string steps into the next row at the end where it left the last one.
+    nets = {name: [first] + [f"{name}{index}" for index in range(1, count)] + [last]
+            for name, (count, first, last) in strings.items()}
     used = {name: 0 for name in strings}
-    sequences = []
-    for row in layout:
-        sequence = []
-        for name in row:
+    plan = []
+    shift = 0
+    previous = None
+    for row, ((side_p, side_n), count) in enumerate(rows):
+        slots = 2 * count
+        if previous is not None and row % 2:
+            shift += previous - slots
+        positions = [None] * slots
+        orders = {side_p: 0, side_n: 0}
+        for slot in range(slots):
+            name = side_p if slot % 4 in (0, 3) else side_n
+            order = orders[name]
+            orders[name] += 1
             index = used[name]
             used[name] += 1
-            sequence.append(unit + (nets[name][index], nets[name][index + 1]))
-        sequences.append(sequence)
-    return sequences
+            entry, leave = nets[name][index], nets[name][index + 1]
+            bottom_net, top_net = (entry, leave) if order % 2 == 0 else (leave, entry)
+            positions[slot if row % 2 == 0 else slots - 1 - slot] = (name, order, bottom_net, top_net)
+        plan.append((positions, shift))
+        previous = slots
+    for name, (count, _, _) in strings.items():
+        if used[name] != count:
+            raise ValueError(f"string {name}: {used[name]} of {count} units placed")
+    return plan
 
 
 def interleaved(units, names):
@@ -711,12 +813,15 @@ HG_FETS = [
 
 HG_STRINGS = {
     # name   units  first   last
-    "rinp": (12,    "SP",   "INP"),
-    "rinn": (12,    "SN",   "INN"),
+    "rinp": (12,    "INP",  "SP"),
+    "rinn": (12,    "INN",  "SN"),
     "rfbp": (47,    "SP",   "OUTP"),
     "rfbn": (47,    "SN",   "OUTN"),
 }
 HG_STRING_UNIT = (5.73, 4.4, 2)
+# string rows bottom up, units of each side; the input strings end and the
+# feedback strings start at the summing nodes on the trunk side
+HG_STRING_ROWS = [(("rinp", "rinn"), 6)] * 2 + [(("rfbp", "rfbn"), 12)] * 3 + [(("rfbp", "rfbn"), 11)]
 
 HG_RES = [
     # name     w     l    strips  a        b
@@ -743,25 +848,25 @@ HG_MIMS = [
 ]
 
 
-def driver(name, ports, fet_rows, strings, string_unit, string_row_count, resistors, mims):
+def driver(name, ports, fet_rows, strings, string_unit, string_rows, resistors, mims):
     block = Block(name, ports, DRIVER_QUIET_NETS)
     fets = fet_table(fet_rows)
     for groups in DRIVER_FET_ROWS:
         block.fet_row(fets, groups, DRIVER_LOW_NETS)
     block.check(fets)
-    units = res_units(resistors, longest=12.0)
+    units = res_units(resistors, longest=50.0)
     listed = {name for names in DRIVER_RES_ROW for name in names}
     if listed != set(units):
         raise ValueError(f"{name}: resistors not placed: {', '.join(sorted(set(units) - listed))}")
     block.res_row([unit for names in DRIVER_RES_ROW for unit in interleaved(units, names)], 0.69)
     block.mim_row([(w, l, top, bottom) for _, w, l, top, bottom in mims])
-    for sequence in chain_rows(strings, string_row_count, string_unit):
-        block.res_row(sequence, string_unit[0])
+    for positions, shift in string_plan(strings, string_rows):
+        block.string_row(string_unit, positions, shift, string_unit[0])
     return block
 
 
 def lesgain_driver_hg():
-    return driver("lesgain_driver_hg", HG_PORTS, HG_FETS, HG_STRINGS, HG_STRING_UNIT, 6, HG_RES, HG_MIMS)
+    return driver("lesgain_driver_hg", HG_PORTS, HG_FETS, HG_STRINGS, HG_STRING_UNIT, HG_STRING_ROWS, HG_RES, HG_MIMS)
 
 
 # lesgain_driver_unity
@@ -801,12 +906,13 @@ UNITY_FETS = [
 
 UNITY_STRINGS = {
     # name   units  first   last
-    "rinp": (12,    "SP",   "INP"),
-    "rinn": (12,    "SN",   "INN"),
+    "rinp": (12,    "INP",  "SP"),
+    "rinn": (12,    "INN",  "SN"),
     "rfbp": (12,    "SP",   "OUTP"),
     "rfbn": (12,    "SN",   "OUTN"),
 }
 UNITY_STRING_UNIT = (5.73, 4.4, 2)
+UNITY_STRING_ROWS = [(("rinp", "rinn"), 6)] * 2 + [(("rfbp", "rfbn"), 6)] * 2
 
 UNITY_RES = [
     # name     w     l    strips  a        b
@@ -834,7 +940,7 @@ UNITY_MIMS = [
 
 
 def lesgain_driver_unity():
-    return driver("lesgain_driver_unity", UNITY_PORTS, UNITY_FETS, UNITY_STRINGS, UNITY_STRING_UNIT, 4,
+    return driver("lesgain_driver_unity", UNITY_PORTS, UNITY_FETS, UNITY_STRINGS, UNITY_STRING_UNIT, UNITY_STRING_ROWS,
                   UNITY_RES, UNITY_MIMS)
 
 
