@@ -124,22 +124,31 @@ xrfbn47 rfbn46 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
 xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* summing node wiring
-xcwsp SP AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcwsn SN AVSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* first stage
-xm1 D1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9  $ weak inversion, gm/id near 20
-xm2 D2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+* first stage, telescopic for dc gain
+xm1 X1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9  $ weak inversion, gm/id near 20
+xm2 X2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 xm0 TAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=44 m=44  $ 44 units of 1.25 uA
-xm3 D1 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=46 m=46  $ half the tail and m14 in cmfb diode units
-xm4 D2 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=46 m=46
+xm16 D1 VCN X1 AVSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74  $ short, keeps the pole at x1 far above the clamped crossover
+xm17 D2 VCN X2 AVSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+xm20 D1 VCP Y1 AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9  $ long, for output resistance
+xm21 D2 VCP Y2 AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+xm3 Y1 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=46 m=46  $ half the tail and m14 in cmfb diode units
+xm4 Y2 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=46 m=46
+
+* cascode gates
+* VCN rides on TAIL, so the pair keeps its drain-source voltage over the input
+* common mode. The standard-vt diode against the lvt cascode sets about 0.17 V
+* there, which still leaves the cascode saturated at ss -40 C, where m5 takes 1 V.
+xm18 VCN VCN TAIL AVSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ standard vt against the lvt cascode
+xm19 VCN CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2  $ two cmfb diode units
+xm22 VCP VCP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.3 V across m3 and m4
+xm23 VCP VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one tail unit
 
 * With both outputs low the clamps drag the summing nodes below the pair's
-* threshold and the loads turn off. These sinks then pull D1 and D2 down, so
-* the output stage lifts the outputs out of that state.
-xm14 D1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA
-xm15 D2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* threshold and the loads turn off. These sinks then pull D1 and D2 down
+* through the cascodes, so the output stage lifts the outputs out of that state.
+xm14 X1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA
+xm15 X2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * second stage
 xm5 OUTIN D1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54  $ short, keeps the second pole high
@@ -148,10 +157,12 @@ xm7 OUTIN VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.
 xm8 OUTIP VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22
 
 * nulling resistors, zero placed for the clamped loop
-xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=5.7
-xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=5.7
-xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* A longer rz lifts the clamped crossover past 300 MHz at ss -40 C, a shorter one
+* loses phase at tt, so l = 4 holds both near 60 deg.
+xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=4
+xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=4
+xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * output resistors, the loop-gain probe points
 xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
