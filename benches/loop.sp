@@ -139,7 +139,9 @@ while k < length(points)
   alter vsrcpo dc = vp
   alter vsrcno dc = vn
 
-  * output resistors from the step that a 1 uA probe current makes
+  * output resistors from the step that the probe current makes; the step is a small
+  * difference of two operating points, so both are solved to a tight tolerance
+  option reltol=1e-7
   op
   set opzero = "$curplot"
   alter inhgpa dc = iprobe
@@ -152,6 +154,7 @@ while k < length(points)
   alter inunityno dc = iprobe
   op
   set opplot = "$curplot"
+  option reltol=1e-3
   let rhgpa = ((v(hgpa) - v(xhga.outip)) - ({$opzero}.v(hgpa) - {$opzero}.v(xhga.outip)))/iprobe
   let rhgna = ((v(hgna) - v(xhga.outin)) - ({$opzero}.v(hgna) - {$opzero}.v(xhga.outin)))/iprobe
   let runitypa = ((v(unpa) - v(xunitya.outip)) - ({$opzero}.v(unpa) - {$opzero}.v(xunitya.outip)))/iprobe

@@ -86,3 +86,29 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: at tt the unity conversion of -49.5 LSB read -48, two codes off. The top plates held -3.4 mV before the decision, the comparator answered positive, and the same comparator on its own bench decided such inputs correctly.
 - Cause: numerical, not the circuit. At the default relative tolerance of 1e-3 the StrongARM's regeneration inside the channel was not resolved: the correct side led by 80 mV 1.5 ns into the evaluation and had lost by 2 ns. Gear integration mended that decision but reversed others at ss_cold (4.25 LSB there).
 - Fix: `.options reltol=1e-4` in the channel and settle decks. The trapezoidal and Gear methods then give the same eight words at tt and ss_cold (worst 0.75 and 0.69 LSB), at about twice the run time.
+
+## Operating points of the paths and loop benches by source stepping only
+- Symptom: every one of the 14 operating points of a paths mismatch sample failed Newton and gmin stepping and converged only by source stepping, 100 to 190 CPU-s a sample.
+- Cause: from 0 V on the first-stage outputs (the gates of the output devices) the output stages conduct fully, and the sampler's switch controls start off, so the plates have no conducting path. Once one sweep point had needed source stepping, every later one did too.
+- Fix: nodesets on the switch controls at their tracking levels, and one operating point found by source stepping whose first-stage outputs start every later analysis of the run.
+
+## Loop gain of 33 to 44 dB
+- Symptom: the unity path read 1.2 % low at tt and 1.7 % low at ff_cold, and little of the output stage's distortion was suppressed.
+- Cause: the short (L = 0.15 um) second stage drives the feedback strings, so its gain is only 5 to 6, and the single first stage gave about 34 dB.
+- Fix: telescopic first stages, with NMOS LVT cascodes biased from the tail and PMOS LVT cascodes on the loads. The open-loop gain is 74 to 77 dB (high-gain) and 69 to 72 dB (unity) on the schematic.
+
+## Group-delay skew that moved with the corner
+- Symptom: 0.36 ns of systematic skew at ss_hot against 0.10 ns at ff_cold.
+- Cause: the unity pair ran at 17 % higher current density, so its gm/Id fell further at 105 C, and a 7.7 % unity Cc trim scaled a whole 6 to 10 ns delay to cancel an offset that stays near 0.5 ns.
+- Fix: the unity pair at the high-gain pair's current density and a 4 % Cc trim. The systematic skew is -0.10 to +0.16 ns over the corners (schematic, without mismatch).
+
+## Loop probe resistance lost in the operating-point tolerance
+- Symptom: with the higher loop gain the loop bench's post script found the high-gain loop 'not negative feedback at 10 Hz' at -0.3 V and tt.
+- Cause: the probe resistance comes from the step that a probe current makes between two operating points. At the default relative tolerance the step carries an error of about a millivolt, which a loop gain near 60 dB turns into a wrong sign.
+- Fix: a 20 uA probe and both operating points solved at a relative tolerance of 1e-7.
+
+## Layout slips met while drawing
+- Symptom: licon.2 errors on the unity input pair. Cause: fingers of 16.25/3 um put each contact column off the 5 nm grid, and snapping every contact alone left 0.165 um gaps. Fix: the column's start is snapped once.
+- Symptom: 7 to 53 diffusion breaks in each interleaved group. Cause: the finger orientation rule at the start of an island. Fix: each pair starts on its source.
+- Symptom: met1.4 errors at the clamp source rails. Cause: the rail ended flush with its last mcon. Fix: the rail runs 0.06 um past it.
+- Symptom: on the first drawing the high-gain loop's margin fell from 64.8 to 50.9 degrees at tt on the extracted cell. Cause: the string units were interleaved over six rows, so every series link was a long met2 track, and each string node carried about 20 fF of wiring against about 8 fF a unit in the resistor model. Fix: each pair of strings is interleaved unit by unit in a row with short links.
