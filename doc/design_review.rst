@@ -122,6 +122,57 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - The overload is +1.0 and -1.0 of full scale, and the output sinks are sized for full-scale current
        with margin at every corner.
      - settle bench, error_mv and fullscale_error_lsb at +-1.0 full scale
+   * - R3-1
+     - serious
+     - A MOSFET written with m=N gets one unit's mismatch draw, because the kit scales the draw by its
+       parameter mult. The tails, loads and mirrors of the drivers and the bias were up to 6.8 times too
+       pessimistic, and delay_skew read 0.92 ns at ss_cold.
+     - mult=N beside every m=N that stands for one drawn device, in the drivers and the bias.
+     - paths bench, delay_skew, gain_ratio and psrr rows with 20 samples at every corner
+   * - R3-2
+     - serious
+     - Without mismatch the skew was 0.36 ns at ss_hot and 0.10 ns at ff_cold. The unity pair ran at 17 %
+       higher current density than the high-gain pair, and a 7.7 % unity Cc trim scaled a whole 6 to 10 ns
+       delay to cancel an offset near 0.5 ns.
+     - The unity pair at the high-gain pair's current density, and a 4 % Cc trim. Found with copies that
+       removed one difference at a time (attempt 2 of delay_skew).
+     - paths bench, delay_skew row with 20 samples at every corner
+   * - R3-3
+     - serious
+     - The clamp lifts the high-gain feedback factor from 0.20 towards 0.9, so the loop is compensated for
+       the clamped case and is slow in the linear one. The ramp out of overload misses hg_settling by 23 to
+       58 mV.
+     - Open. A clamp that does not raise the feedback factor is the next attempt.
+     - settle bench, hg_settling row (listed as open with its figure)
+   * - R3-4
+     - serious
+     - A DC loop gain of 33 to 44 dB left the unity path 1.2 to 1.7 % low and a unity THD of -57 dBc at
+       ss_cold.
+     - Telescopic first stages (74 to 77 dB open-loop gain on the high-gain driver, 69 to 72 dB on the
+       unity driver). The distortion bench runs both drivers on one 50 ohm source with a coherent tone near
+       Nyquist, and the project's unity_thd row holds the unity path at -56 dBc or lower.
+     - distortion bench, unity_thd row at every corner; channel bench, level rows
+   * - R3-5
+     - serious
+     - The clamp's soft knee leaks 0.3 % at the switch point, and MODE 2 compresses by about 3 % near 60 LSB.
+     - Open, with R3-3.
+     - clamp_leakage in signoff/pending
+   * - R3-6
+     - minor
+     - A 1 LSB decision followed the integration method at a relative tolerance of 1e-3.
+     - The cause is numerical. The latch regenerates with a time constant near 0.1 ns after about 1.2 ns
+       of slow integration, and its nodes hold about 1 fC, below the charge tolerance, so a step of 0.3 ns
+       can land on the other latch state. A stronger tail decides sooner but raises the noise by a quarter
+       and shows hysteresis, so the channel and settle decks stay at 1e-4.
+     - channel bench words at 1e-3 and 1e-4, trapezoidal and Gear, at tt (doc/failures.md)
+   * - R3-7
+     - serious
+     - Every operating point of a paths sample converged only by source stepping, 100 to 190 CPU-s a
+       sample, and .ci/run used 283 CPU-minutes.
+     - The sampler's switch controls start at their tracking levels, and the first operating point of a run
+       starts every later one. A paths sample takes 6 CPU-s. The channel and settle decks still take about
+       12 CPU-minutes a corner.
+     - .ci/run prints its CPU time; the overrun stands in signoff/pending as ci_time
    * - R3-8
      - minor
      - RST_N is released into the cycle counter and the sequencer asynchronously, so a release close to a

@@ -840,8 +840,8 @@ HG_MIMS = [
     # name     w     l     top      bottom
     ("cleadp", 5.5,  5.5,  "OUTP",  "SP"),
     ("cleadn", 5.5,  5.5,  "OUTN",  "SN"),
-    ("ccn",    19,   19,   "ZN",    "OUTIN"),
-    ("ccp",    19,   19,   "ZP",    "OUTIP"),
+    ("ccn",    20,   20,   "ZN",    "OUTIN"),
+    ("ccp",    20,   20,   "ZP",    "OUTIP"),
     ("ccmp",   4,    4,    "OUTP",  "CMS"),
     ("ccmn",   4,    4,    "OUTN",  "CMS"),
     ("cref",   22,   22,   "CMREF", "AVSS"),
@@ -931,8 +931,8 @@ UNITY_MIMS = [
     # name     w     l     top      bottom
     ("cleadp", 2.65, 2.65, "OUTP",  "SP"),
     ("cleadn", 2.65, 2.65, "OUTN",  "SN"),
-    ("ccn",    19.4, 19.4, "ZN",    "OUTIN"),
-    ("ccp",    19.4, 19.4, "ZP",    "OUTIP"),
+    ("ccn",    20.4, 20.4, "ZN",    "OUTIN"),
+    ("ccp",    20.4, 20.4, "ZP",    "OUTIP"),
     ("ccmp",   4,    4,    "OUTP",  "CMS"),
     ("ccmn",   4,    4,    "OUTN",  "CMS"),
     ("cref",   22,   22,   "CMREF", "AVSS"),

@@ -158,11 +158,11 @@ xm8 OUTIP VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.
 
 * nulling resistors, zero placed for the clamped loop
 * A longer rz lifts the clamped crossover past 300 MHz at ss -40 C, a shorter one
-* loses phase at tt, so l = 4 holds both near 60 deg.
+* loses phase at tt. With Cc at 20 um square, l = 4 keeps both above 60 deg.
 xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=4
 xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=4
-xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * output resistors, the loop-gain probe points
 xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2

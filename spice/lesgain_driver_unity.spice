@@ -91,8 +91,8 @@ xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=5.7
 xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=5.7
 * 4 % above the high-gain path's. The heavier feedback load lowers the output
 * stage's gain, and this trim sets the two group delays equal across the corners.
-xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
 
 * output resistors, the loop-gain probe points
 xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
