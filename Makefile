@@ -23,7 +23,7 @@ $(SETUP_STAMP): requirements.txt
 CHANNEL_OUT := build/channel-$(CORNER)
 
 channel: logic layout setup
-	@echo "== channel bench at $(CORNER): the whole channel in ngspice with the logic in d_cosim, a few minutes on one core"
+	@echo "== channel bench at $(CORNER): the whole channel in ngspice with the logic in d_cosim, about 12 minutes on one core"
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --out $(CHANNEL_OUT)
 	@echo "== the eight held levels"
 	@SIGNOFF_DIR=$(CHANNEL_OUT)/spec/channel/$(CORNER) python3 -m lesgain.channel
