@@ -170,8 +170,9 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - Every operating point of a paths sample converged only by source stepping, 100 to 190 CPU-s a
        sample, and .ci/run used 283 CPU-minutes.
      - The sampler's switch controls start at their tracking levels, and the first operating point of a run
-       starts every later one. A paths sample takes 6 CPU-s. The channel and settle decks still take about
-       12 CPU-minutes a corner.
+       starts every later one, which took a paths sample on the first-cut drivers from 224 to 6 CPU-s. The
+       telescopic drivers need gmin or source stepping again at ff_cold, and the channel and settle decks
+       take 14 to 16 minutes a corner, so the CI run took 238 CPU-minutes.
      - .ci/run prints its CPU time; the overrun stands in signoff/pending as ci_time
    * - R3-8
      - minor

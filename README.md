@@ -14,25 +14,26 @@ The channel is spice/lesgain.spice. Every analog block is a hand-written transis
 
 ## Results
 
-All figures come from the CI run of commit bab4cb5 (`bash .ci/run` on a clean clone, `signoff run signoff/lesgain.toml` with signoff 1.6c), simulated on the schematic netlists with junction areas and estimated wire loads and no extracted layout. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
+All figures come from the CI run of commit a60e2cc (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). The channel's rows are simulated on the schematic netlists with junction areas and estimated wire loads. The drawn bias and drivers pass DRC, LVS and extraction in their own configurations, but the channel's benches do not run on their extracted netlists yet (signoff/pending, extracted_drivers). Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| levels_typical | <= 1.5 LSB | 0.75 LSB | tt | met |
+| levels_typical | <= 1.5 LSB | 0.25 LSB | tt | met |
 | levels | <= 3 LSB | 1.00 LSB | ff_cold | met |
-| power | <= 6 mW | 3.18 mW | tt | met |
-| gain_ratio | <= 1.5 % | 1.44 % | ss_hot, 20 samples | met |
-| delay_skew | <= 0.5 ns | 0.92 ns | ss_cold sample 7 (13 of 80 samples outside) | open |
-| hg_settling | <= 3.1 mV | 57.7 mV | ss_hot, ramp out of overload | open |
-| stability_hg | >= 60 deg | 61.7 deg | ss_cold, clamped at full scale | met |
-| stability_unity | >= 60 deg | 91.5 deg | ss_hot | met |
-| stability_cm | >= 45 deg | 50.1 deg | ss_cold | met |
-| startup | <= 5 us | 1.59 us | ss_cold | met |
-| psrr (stretch) | >= 40 dB | 54.0 dB | ss_cold sample 14 | met |
+| power | <= 6 mW | 3.21 mW | tt | met |
+| gain_ratio | <= 1.5 % | 0.36 % | ss_hot sample 13 | met |
+| delay_skew | <= 0.5 ns | 0.41 ns | ss_cold sample 6 | met on the schematic |
+| hg_settling | <= 3.1 mV | 81.7 mV | ss_hot | open |
+| stability_hg | >= 60 deg | 60.8 deg | ss_cold | met |
+| stability_unity | >= 60 deg | 91.3 deg | ss_hot | met |
+| stability_cm | >= 45 deg | 56.3 deg | ff_cold | met |
+| startup | <= 5 us | 2.89 us | ss_cold | met |
+| psrr (stretch) | >= 40 dB | 67.6 dB | ss_hot sample 3 | met |
+| unity_thd (own row) | <= -56 dBc | -54.3 dBc | ss_cold | open |
 | edr_gain, sub_adc_sndr, model_agreement | | | | model not built |
 | logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | | | | not built |
 
-Both steps out of full-scale overload settle to within 0.15 mV at every corner (settle bench, `signoff sim` at each corner before the decks moved to a relative tolerance of 1e-4). The miss in hg_settling is the ramp out of overload, which leaves the clamp about 22 ns before the sample (doc/failures.md). The full list of open items, with their figures, is signoff/pending.
+The full-scale samples of the settle bench convert within 1 LSB of their ideal codes after high-gain overload (fullscale_error_lsb 0 at three corners, 1 at ff_cold). On the first-cut drivers the miss in hg_settling came from the ramp out of overload, which leaves the clamp about 22 ns before the sample (doc/failures.md). At ss_cold the arrays' tracking switches add distortion that the drivers do not have (-54.3 dBc at the unity array against -65.9 dBc at the unity driver's output). The full list of open items, with their figures, is signoff/pending.
 
 ### The eight held levels at typical
 
@@ -40,16 +41,14 @@ From the channel bench of the same run at tt. Levels are placed at code centres 
 
 | x at the pins (LSB) | WORD | GAIN | ideal WORD | error (LSB) |
 |---|---|---|---|---|
-| +38.49 | +148 | 1 | +150 | -0.50 |
-| -43.49 | -168 | 1 | -171 | +0.75 |
-| +49.49 | +192 | 0 | +196 | -0.50 |
-| -54.49 | -220 | 0 | -220 | +0.50 |
-| +43.49 | +167 | 1 | +170 | -0.75 |
-| -38.49 | -149 | 1 | -151 | +0.50 |
-| +54.49 | +212 | 0 | +216 | -0.50 |
-| -49.49 | -200 | 0 | -200 | +0.50 |
-
-The unity words run about 1 % low, which is the unity driver's finite loop gain (signoff/pending, dc_loop_gain).
+| +38.48 | +150 | 1 | +150 | 0.00 |
+| -43.48 | -170 | 1 | -171 | +0.25 |
+| +49.47 | +196 | 0 | +196 | 0.00 |
+| -54.47 | -220 | 0 | -220 | 0.00 |
+| +43.48 | +169 | 1 | +170 | -0.25 |
+| -38.48 | -151 | 1 | -151 | 0.00 |
+| +54.47 | +216 | 0 | +216 | 0.00 |
+| -49.47 | -200 | 0 | -200 | 0.00 |
 
 ## Ports
 
@@ -72,28 +71,45 @@ The unity words run about 1 % low, which is the unity driver's finite loop gain 
 
 | Cell | Contents | MOSFETs |
 |---|---|---|
-| lesgain_driver_hg | Two-stage Miller op amp, NMOS LVT input pair, resistive CMFB, 12 and 47 unit res_high_po strings (two 5.73 x 4.4 um strips a unit), MIM lead cancellation, replica-biased output clamp | 20 |
-| lesgain_driver_unity | The same op amp scaled to share the closed-loop bandwidth, 12 and 12 unit strings | 20 |
+| lesgain_driver_hg | Two-stage Miller op amp with a telescopic NMOS LVT first stage, resistive CMFB, 12 and 47 unit res_high_po strings (two 5.73 x 4.4 um strips a unit), MIM lead cancellation, replica-biased output clamp | 28 |
+| lesgain_driver_unity | The same op amp at the high-gain pair's current density, 12 and 12 unit strings | 28 |
 | lesgain_bias | Cascode mirror from IBIAS, VMID divider with MIM decoupling, clamp replicas on taps of the VMID string | 12 |
 | lesgain_sampler | LVT top-plate switches and the non-overlap drivers of the bottom-plate gates | 19 |
 | lesgain_cdac | 256 units of cap_mim_m3_1 a side in split halves, a transmission gate and DAC switch pair per plate, shared rail switches (generated by tools/cdac_netlist.py) | 146 |
 | lesgain_comparator | PMOS-input StrongARM, NAND latch, input multiplexer with the short on the way to the high-gain array only | 54 |
 | lesgain_shifter | Cross-coupled level shifter, six in the channel | 8 |
 
-The channel holds 484 MOSFET instances of its own (several drivers' devices carry m=), and four kit buffers on CLK, RST_N and MODE. The logic (rtl/lesgain_logic.sv) synthesises to 255 sky130_fd_sc_hd cells with no latch.
+The channel holds 500 MOSFET instances of its own (several drivers' devices carry m=), and four kit buffers on CLK, RST_N and MODE. The logic (rtl/lesgain_logic.sv) synthesises to 266 sky130_fd_sc_hd cells with no latch (yosys synth, dfflibmap and abc on the typical library).
+
+## Layout
+
+lesgain_bias, lesgain_driver_unity and lesgain_driver_hg are drawn by layout/lesgain_cells.py, one klayout.db script with a device table beside each cell's placement. Input pairs, cascodes, tails and mirror units share interleaved common-centroid diffusions. Each pair of resistor strings is interleaved unit by unit in rows with a dummy strip at both ends, every series link is a short jumper, and the summing-node ends face the transistors. A p-tap ring on AVSS surrounds each cell, with an n-well ring on AVDD outside it, and every port is labelled on met3. `make layout` writes build/gds/, which is never committed, and `make layout-images` draws doc/layout_*.png from it.
+
+| Cell | Area | Wiring capacitance (extracted) |
+|---|---|---|
+| lesgain_bias | 16,962 um2 | 926 fF |
+| lesgain_driver_unity | 61,456 um2 | 2,323 fF |
+| lesgain_driver_hg | 114,315 um2 | 3,408 fF |
+
+Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias, and the closed-loop DC gain of each driver. The channel's benches still simulate the drivers' schematics, because on the extracted cells the high-gain loop's margin falls to 45.6 degrees (signoff/pending, extracted_drivers).
+
+![lesgain_driver_hg](doc/layout_lesgain_driver_hg.png)
 
 ## Building and testing
 
-The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Python 3.11 and `signoff`, the project's sign-off tool. `signoff` judges every row of signoff/lesgain.toml at every corner and prints a verdict on its last line. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that does not.
+The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Magic, netgen, KLayout with its Python module (named by PYTHON_EXE), Python 3.11 and `signoff`, the project's sign-off tool. `signoff` judges every row of signoff/lesgain.toml at every corner and prints a verdict on its last line. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that does not.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic and runs the channel bench at typical, printing the eight words |
-| `make test` | Runs the Python tests, then `signoff run` on each configuration in signoff/ |
+| `make` | Installs the Python packages, builds the logic and the layout, runs the channel bench at typical (about 12 minutes on one core) and prints the eight levels with their words and errors |
+| `make test` | Installs the Python packages, runs the Python tests, then `signoff run` on each configuration in signoff/ |
 | `make pending` | Prints the open items |
 | `make netlists` | Writes spice/lesgain_cdac.spice again from tools/cdac_netlist.py |
+| `make layout` | Draws the three cells into build/gds/ |
+| `make layout-images` | Draws doc/layout_*.png from the GDS |
+| `make crossings` | Runs each block's shortest bench at the specification's crossings, outside CI, into build/crossings/log.txt |
 
-The Python packages are in requirements.txt. `.ci/run` installs them, prints signoff/pending and runs `make test`.
+The Python packages are in requirements.txt. `.ci/run` checks the tools, installs the packages, prints signoff/pending, runs `make test` and prints its own CPU time.
 
 ### Run times
 
@@ -101,16 +117,18 @@ Wall time of each run in the CI run above (8 cores shared by all runs):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| channel | 661 s | 630 s | 671 s | 710 s |
-| settle | 814 s | 779 s | 843 s | 891 s |
-| loop | 297 s | 162 s | 615 s | 354 s |
-| startup | 64 s | 75 s | 69 s | 67 s |
-| paths, 20 samples in all | 2058 s | 682 s | 3832 s | 2832 s |
+| channel | 876 s | 816 s | 846 s | 877 s |
+| settle | 912 s | 844 s | 886 s | 961 s |
+| loop | 232 s | 199 s | 165 s | 1432 s |
+| startup | 88 s | 80 s | 80 s | 77 s |
+| distortion | 113 s | 110 s | 114 s | 99 s |
+| paths, 20 samples in all | 370 s | 432 s | 545 s | 3525 s |
 
-The whole of .ci/run took 40 minutes 45 seconds (283 CPU-minutes), against an aim of 30 minutes. The paths bench takes most of it, because every DC point of its mismatch samples converges only by source stepping, and the channel and settle decks run at a relative tolerance of 1e-4.
+The whole of .ci/run took 43 minutes 37 seconds and 238 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. The channel and settle decks run at a relative tolerance of 1e-4 (doc/failures.md), and at ff_cold every operating point of the telescopic drivers in the loop and paths benches still needs gmin or source stepping.
 
 ## Documents
 
-- doc/design_review.rst: the findings of the design review and the second reading of the plan, with the fix and the covering run for each.
+- doc/design_review.rst: the findings of the design review, the second reading of the plan and the review of the first netlists, with the fix and the covering run for each.
+- doc/attempts/: each recorded attempt at a row that is still open or was closed late.
 - doc/failures.md: each design failure met, with its symptom, cause and fix.
 - signoff/pending: every row, part and fault of the specification not met or not built yet.

@@ -112,4 +112,14 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: licon.2 errors on the unity input pair. Cause: fingers of 16.25/3 um put each contact column off the 5 nm grid, and snapping every contact alone left 0.165 um gaps. Fix: the column's start is snapped once.
 - Symptom: 7 to 53 diffusion breaks in each interleaved group. Cause: the finger orientation rule at the start of an island. Fix: each pair starts on its source.
 - Symptom: met1.4 errors at the clamp source rails. Cause: the rail ended flush with its last mcon. Fix: the rail runs 0.06 um past it.
-- Symptom: on the first drawing the high-gain loop's margin fell from 64.8 to 50.9 degrees at tt on the extracted cell. Cause: the string units were interleaved over six rows, so every series link was a long met2 track, and each string node carried about 20 fF of wiring against about 8 fF a unit in the resistor model. Fix: each pair of strings is interleaved unit by unit in a row with short links.
+- Symptom: on the first drawing each string node carried about 20 fF of wiring against about 8 fF a unit in the resistor model. Cause: the string units were interleaved over six rows, so every series link was a long met2 track. Fix: each pair of strings is interleaved unit by unit in a row with short links, now 9.8 fF a node on average.
+
+## High-gain loop margin lost on the extracted drivers
+- Symptom: the loop bench at tt gives 45.6 degrees for the high-gain loop and 42.7 degrees for the common-mode loop on the extracted drivers, against 60.2 and 56.7 degrees on the schematic (Cc of 19 um, both with the telescopic first stages). With no input the high-gain margin falls from 85.1 to 77.3 degrees.
+- Cause: not found. Cutting the string wiring to half moved the margin by less than a degree, and a larger lead capacitor moved it by less than a degree. The extracted netlist also carries every finger as its own transistor, with its own junctions and gate wiring, which the schematic's nf devices do not.
+- Fix: none yet. The channel's benches keep the schematic drivers, and the drawn cells are judged in their own configurations (signoff/pending, extracted_drivers).
+
+## Unity-path distortion at ss, -40 C
+- Symptom: the distortion bench gives -54.3 dBc at the unity array at ss_cold for a full-scale tone near Nyquist, against -62 to -67 dBc at the other corners. The high-gain array reads -55.1 dBc at -20 dBFS there.
+- Cause: a copy of the bench that reads the drivers' outputs instead gives -65.9 dBc for the unity driver and -83.3 dBc for the high-gain driver at ss_cold, so the distortion is added between the drivers and the plates. The arrays' bottom-plate transmission gates are LVT devices whose gate drive at mid-supply is small at ss, -40 C and 1.62 V, and their resistance moves with the signal.
+- Fix: none yet (signoff/pending, unity_thd). Wider or boosted gates are the next attempt.

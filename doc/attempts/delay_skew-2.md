@@ -34,3 +34,5 @@ Run: `signoff sim signoff/lesgain.toml paths --samples 4` at ss_cold and ss_hot,
 | ss_hot | 3 of 4 | 0.010 to 0.187 ns | 0.05 to 0.36 % | 76.6 dB and above |
 
 The systematic part now meets its 0.2 ns budget at every corner, but the mismatch spread at ss_cold is about 0.17 ns (one sigma over four samples) against a 3-sigma budget of 0.25 ns, so 20 samples at ss_cold are likely to reach 0.5 ns. The devices behind that spread have not been identified yet.
+
+Both Cc were then raised to 20 and 20.4 um square, keeping the 4 % trim, for the clamped loop's phase margin. The paths bench of the CI run gives a worst delay_skew of 0.20 ns (tt), 0.25 ns (ss_hot), 0.41 ns (ss_cold) and 0.26 ns (ff_cold) over 20 samples at each corner, on the schematic drivers.
