@@ -79,10 +79,12 @@ CROSSINGS := "signoff/lesgain.toml --corner ss_cold --at dvdd=1.6" \
 crossings: logic layout setup
 	mkdir -p build/crossings
 	@git rev-parse --short HEAD > build/crossings/log.txt
-	@index=0; for crossing in $(CROSSINGS); do \
+	@index=0; status=0; for crossing in $(CROSSINGS); do \
 		index=$$((index + 1)); \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "== $$crossing: $$bench" | tee -a build/crossings/log.txt; \
-			$(SIGNOFF) sim $$crossing $$bench --out build/crossings/$$index-$$bench 2>&1 | tee -a build/crossings/log.txt; \
+			$(SIGNOFF) sim $$crossing $$bench --out build/crossings/$$index-$$bench \
+				> build/crossings/$$index-$$bench.log 2>&1 || { status=1; echo "failed: $$bench" >> build/crossings/$$index-$$bench.log; }; \
+			tee -a build/crossings/log.txt < build/crossings/$$index-$$bench.log; \
 		done; \
-	done
+	done; exit $$status
