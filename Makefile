@@ -71,20 +71,16 @@ clean:
 
 # the specification's crossings, outside CI; every bench's figures land in build/crossings/log.txt
 CROSSING_BENCHES := comparator cdac sampler shifter driver startup
-CROSSINGS := "signoff/lesgain.toml --corner ss_cold --at dvdd=1.6" \
-	"signoff/lesgain.toml --corner ff_cold --at temp=105 --at vdd=1.62" \
-	"crossings/passives.toml --corner ss_passives_low" \
-	"crossings/passives.toml --corner ff_passives_high"
+CROSSING_CORNERS := ss_cold_dvdd_low ff_hot_low ss_passives_low ff_passives_high
 
 crossings: logic layout setup
 	mkdir -p build/crossings
 	@git rev-parse --short HEAD > build/crossings/log.txt
-	@index=0; status=0; for crossing in $(CROSSINGS); do \
-		index=$$((index + 1)); \
+	@status=0; for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \
-			echo "== $$crossing: $$bench" | tee -a build/crossings/log.txt; \
-			$(SIGNOFF) sim $$crossing $$bench --out build/crossings/$$index-$$bench \
-				> build/crossings/$$index-$$bench.log 2>&1 || { status=1; echo "failed: $$bench" >> build/crossings/$$index-$$bench.log; }; \
-			tee -a build/crossings/log.txt < build/crossings/$$index-$$bench.log; \
+			echo "== $$corner: $$bench" | tee -a build/crossings/log.txt; \
+			$(SIGNOFF) sim crossings/corners.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
+				> build/crossings/$$corner-$$bench.log 2>&1 || { status=1; echo "failed: $$bench" >> build/crossings/$$corner-$$bench.log; }; \
+			tee -a build/crossings/log.txt < build/crossings/$$corner-$$bench.log; \
 		done; \
 	done; exit $$status
