@@ -60,13 +60,29 @@ rsrcno srcno inno 50
 xhgo inpo inno hgpo hgno vmido vbno vbto vclno vclpo avdd 0 lesgain_driver_hg
 xunityo inpo inno unpo unno vmido vbno vbto avdd 0 lesgain_driver_unity
 
-* Starts of the drivers' first-stage outputs, the gates of their output devices, set at each
-* input point from an operating point found the slow way (see .control). Newton finds no
-* operating point from 0 V there.
-.param start_hga1=0 start_hga2=0 start_unitya1=0 start_unitya2=0
-.param start_hgo1=0 start_hgo2=0 start_unityo1=0 start_unityo2=0
-.nodeset v(xhga.d1)={start_hga1} v(xhga.d2)={start_hga2} v(xunitya.d1)={start_unitya1} v(xunitya.d2)={start_unitya2}
-.nodeset v(xhgo.d1)={start_hgo1} v(xhgo.d2)={start_hgo2} v(xunityo.d1)={start_unityo1} v(xunityo.d2)={start_unityo2}
+* Starts of every inner node of the drivers, set at each input point from an operating point
+* found the slow way (see .control). Newton finds no operating point from 0 V on the gates of
+* the output devices, and at ff_cold not from those gates alone either.
+.param start_hga_d1=0 start_hga_d2=0 start_hga_x1=0 start_hga_x2=0 start_hga_y1=0 start_hga_y2=0 start_hga_vcn=0 start_hga_vcp=0 start_hga_cmfb=0 start_hga_cmr=0 start_hga_tail=0 start_hga_ctail=0 start_hga_cs9=0 start_hga_cs10=0 start_hga_outin=0 start_hga_outip=0 start_hga_cms=0 start_hga_cmref=0 start_hga_zn=0 start_hga_zp=0 start_hga_sp=0 start_hga_sn=0
+.param start_unitya_d1=0 start_unitya_d2=0 start_unitya_x1=0 start_unitya_x2=0 start_unitya_y1=0 start_unitya_y2=0 start_unitya_vcn=0 start_unitya_vcp=0 start_unitya_cmfb=0 start_unitya_cmr=0 start_unitya_tail=0 start_unitya_ctail=0 start_unitya_cs9=0 start_unitya_cs10=0 start_unitya_outin=0 start_unitya_outip=0 start_unitya_cms=0 start_unitya_cmref=0 start_unitya_zn=0 start_unitya_zp=0 start_unitya_sp=0 start_unitya_sn=0
+.param start_hgo_d1=0 start_hgo_d2=0 start_hgo_x1=0 start_hgo_x2=0 start_hgo_y1=0 start_hgo_y2=0 start_hgo_vcn=0 start_hgo_vcp=0 start_hgo_cmfb=0 start_hgo_cmr=0 start_hgo_tail=0 start_hgo_ctail=0 start_hgo_cs9=0 start_hgo_cs10=0 start_hgo_outin=0 start_hgo_outip=0 start_hgo_cms=0 start_hgo_cmref=0 start_hgo_zn=0 start_hgo_zp=0 start_hgo_sp=0 start_hgo_sn=0
+.param start_unityo_d1=0 start_unityo_d2=0 start_unityo_x1=0 start_unityo_x2=0 start_unityo_y1=0 start_unityo_y2=0 start_unityo_vcn=0 start_unityo_vcp=0 start_unityo_cmfb=0 start_unityo_cmr=0 start_unityo_tail=0 start_unityo_ctail=0 start_unityo_cs9=0 start_unityo_cs10=0 start_unityo_outin=0 start_unityo_outip=0 start_unityo_cms=0 start_unityo_cmref=0 start_unityo_zn=0 start_unityo_zp=0 start_unityo_sp=0 start_unityo_sn=0
+.nodeset v(xhga.d1)={start_hga_d1} v(xhga.d2)={start_hga_d2} v(xhga.x1)={start_hga_x1} v(xhga.x2)={start_hga_x2} v(xhga.y1)={start_hga_y1} v(xhga.y2)={start_hga_y2}
++ v(xhga.vcn)={start_hga_vcn} v(xhga.vcp)={start_hga_vcp} v(xhga.cmfb)={start_hga_cmfb} v(xhga.cmr)={start_hga_cmr} v(xhga.tail)={start_hga_tail} v(xhga.ctail)={start_hga_ctail}
++ v(xhga.cs9)={start_hga_cs9} v(xhga.cs10)={start_hga_cs10} v(xhga.outin)={start_hga_outin} v(xhga.outip)={start_hga_outip} v(xhga.cms)={start_hga_cms} v(xhga.cmref)={start_hga_cmref}
++ v(xhga.zn)={start_hga_zn} v(xhga.zp)={start_hga_zp} v(xhga.sp)={start_hga_sp} v(xhga.sn)={start_hga_sn}
+.nodeset v(xunitya.d1)={start_unitya_d1} v(xunitya.d2)={start_unitya_d2} v(xunitya.x1)={start_unitya_x1} v(xunitya.x2)={start_unitya_x2} v(xunitya.y1)={start_unitya_y1} v(xunitya.y2)={start_unitya_y2}
++ v(xunitya.vcn)={start_unitya_vcn} v(xunitya.vcp)={start_unitya_vcp} v(xunitya.cmfb)={start_unitya_cmfb} v(xunitya.cmr)={start_unitya_cmr} v(xunitya.tail)={start_unitya_tail} v(xunitya.ctail)={start_unitya_ctail}
++ v(xunitya.cs9)={start_unitya_cs9} v(xunitya.cs10)={start_unitya_cs10} v(xunitya.outin)={start_unitya_outin} v(xunitya.outip)={start_unitya_outip} v(xunitya.cms)={start_unitya_cms} v(xunitya.cmref)={start_unitya_cmref}
++ v(xunitya.zn)={start_unitya_zn} v(xunitya.zp)={start_unitya_zp} v(xunitya.sp)={start_unitya_sp} v(xunitya.sn)={start_unitya_sn}
+.nodeset v(xhgo.d1)={start_hgo_d1} v(xhgo.d2)={start_hgo_d2} v(xhgo.x1)={start_hgo_x1} v(xhgo.x2)={start_hgo_x2} v(xhgo.y1)={start_hgo_y1} v(xhgo.y2)={start_hgo_y2}
++ v(xhgo.vcn)={start_hgo_vcn} v(xhgo.vcp)={start_hgo_vcp} v(xhgo.cmfb)={start_hgo_cmfb} v(xhgo.cmr)={start_hgo_cmr} v(xhgo.tail)={start_hgo_tail} v(xhgo.ctail)={start_hgo_ctail}
++ v(xhgo.cs9)={start_hgo_cs9} v(xhgo.cs10)={start_hgo_cs10} v(xhgo.outin)={start_hgo_outin} v(xhgo.outip)={start_hgo_outip} v(xhgo.cms)={start_hgo_cms} v(xhgo.cmref)={start_hgo_cmref}
++ v(xhgo.zn)={start_hgo_zn} v(xhgo.zp)={start_hgo_zp} v(xhgo.sp)={start_hgo_sp} v(xhgo.sn)={start_hgo_sn}
+.nodeset v(xunityo.d1)={start_unityo_d1} v(xunityo.d2)={start_unityo_d2} v(xunityo.x1)={start_unityo_x1} v(xunityo.x2)={start_unityo_x2} v(xunityo.y1)={start_unityo_y1} v(xunityo.y2)={start_unityo_y2}
++ v(xunityo.vcn)={start_unityo_vcn} v(xunityo.vcp)={start_unityo_vcp} v(xunityo.cmfb)={start_unityo_cmfb} v(xunityo.cmr)={start_unityo_cmr} v(xunityo.tail)={start_unityo_tail} v(xunityo.ctail)={start_unityo_ctail}
++ v(xunityo.cs9)={start_unityo_cs9} v(xunityo.cs10)={start_unityo_cs10} v(xunityo.outin)={start_unityo_outin} v(xunityo.outip)={start_unityo_outip} v(xunityo.cms)={start_unityo_cms} v(xunityo.cmref)={start_unityo_cmref}
++ v(xunityo.zn)={start_unityo_zn} v(xunityo.zp)={start_unityo_zp} v(xunityo.sp)={start_unityo_sp} v(xunityo.sn)={start_unityo_sn}
 
 * probes across the output resistors: series (n) and shunt (s), each side
 inhgpa xhga.outip hgpa dc 0 ac 0
@@ -112,27 +128,21 @@ while k < length(points)
   alter vsrcpo dc = vp
   alter vsrcno dc = vn
 
-  * One operating point at this input by gmin or source stepping, whose first-stage outputs
+  * One operating point at this input by gmin or source stepping, whose inner nodes
   * start every analysis below, so each converges in a few Newton steps (at +-0.8 V, with the
   * high-gain clamps conducting, they still need gmin stepping). reset keeps the mismatch sample
   * and drops the alters, so the input is set again.
   op
-  let start = v(xhga.d1)
-  alterparam start_hga1 = $&start
-  let start = v(xhga.d2)
-  alterparam start_hga2 = $&start
-  let start = v(xunitya.d1)
-  alterparam start_unitya1 = $&start
-  let start = v(xunitya.d2)
-  alterparam start_unitya2 = $&start
-  let start = v(xhgo.d1)
-  alterparam start_hgo1 = $&start
-  let start = v(xhgo.d2)
-  alterparam start_hgo2 = $&start
-  let start = v(xunityo.d1)
-  alterparam start_unityo1 = $&start
-  let start = v(xunityo.d2)
-  alterparam start_unityo2 = $&start
+  foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip cms cmref zn zp sp sn
+    let start = v(xhga.$node)
+    alterparam start_hga_$node = $&start
+    let start = v(xunitya.$node)
+    alterparam start_unitya_$node = $&start
+    let start = v(xhgo.$node)
+    alterparam start_hgo_$node = $&start
+    let start = v(xunityo.$node)
+    alterparam start_unityo_$node = $&start
+  end
   reset
   alter vsrcpa dc = vp
   alter vsrcna dc = vn

@@ -22,10 +22,19 @@ rsrcn srcn inn 50
 xhg inp inn hgp hgn vmid vbn vbt vcln vclp avdd 0 lesgain_driver_hg
 xunity inp inn unp unn vmid vbn vbt avdd 0 lesgain_driver_unity
 
-* Starts of the first-stage outputs, the gates of the output devices, set from the first
-* operating point in .control. Newton finds no operating point from 0 V there.
-.param start_hg1=0 start_hg2=0 start_unity1=0 start_unity2=0
-.nodeset v(xhg.d1)={start_hg1} v(xhg.d2)={start_hg2} v(xunity.d1)={start_unity1} v(xunity.d2)={start_unity2}
+* Starts of every inner node of the drivers, set from the first operating point in .control.
+* Newton finds no operating point from 0 V on the gates of the output devices, and at ff_cold
+* not from those gates alone either.
+.param start_hg_d1=0 start_hg_d2=0 start_hg_x1=0 start_hg_x2=0 start_hg_y1=0 start_hg_y2=0 start_hg_vcn=0 start_hg_vcp=0 start_hg_cmfb=0 start_hg_cmr=0 start_hg_tail=0 start_hg_ctail=0 start_hg_cs9=0 start_hg_cs10=0 start_hg_outin=0 start_hg_outip=0 start_hg_cms=0 start_hg_cmref=0 start_hg_zn=0 start_hg_zp=0 start_hg_sp=0 start_hg_sn=0
+.param start_unity_d1=0 start_unity_d2=0 start_unity_x1=0 start_unity_x2=0 start_unity_y1=0 start_unity_y2=0 start_unity_vcn=0 start_unity_vcp=0 start_unity_cmfb=0 start_unity_cmr=0 start_unity_tail=0 start_unity_ctail=0 start_unity_cs9=0 start_unity_cs10=0 start_unity_outin=0 start_unity_outip=0 start_unity_cms=0 start_unity_cmref=0 start_unity_zn=0 start_unity_zp=0 start_unity_sp=0 start_unity_sn=0
+.nodeset v(xhg.d1)={start_hg_d1} v(xhg.d2)={start_hg_d2} v(xhg.x1)={start_hg_x1} v(xhg.x2)={start_hg_x2} v(xhg.y1)={start_hg_y1} v(xhg.y2)={start_hg_y2}
++ v(xhg.vcn)={start_hg_vcn} v(xhg.vcp)={start_hg_vcp} v(xhg.cmfb)={start_hg_cmfb} v(xhg.cmr)={start_hg_cmr} v(xhg.tail)={start_hg_tail} v(xhg.ctail)={start_hg_ctail}
++ v(xhg.cs9)={start_hg_cs9} v(xhg.cs10)={start_hg_cs10} v(xhg.outin)={start_hg_outin} v(xhg.outip)={start_hg_outip} v(xhg.cms)={start_hg_cms} v(xhg.cmref)={start_hg_cmref}
++ v(xhg.zn)={start_hg_zn} v(xhg.zp)={start_hg_zp} v(xhg.sp)={start_hg_sp} v(xhg.sn)={start_hg_sn}
+.nodeset v(xunity.d1)={start_unity_d1} v(xunity.d2)={start_unity_d2} v(xunity.x1)={start_unity_x1} v(xunity.x2)={start_unity_x2} v(xunity.y1)={start_unity_y1} v(xunity.y2)={start_unity_y2}
++ v(xunity.vcn)={start_unity_vcn} v(xunity.vcp)={start_unity_vcp} v(xunity.cmfb)={start_unity_cmfb} v(xunity.cmr)={start_unity_cmr} v(xunity.tail)={start_unity_tail} v(xunity.ctail)={start_unity_ctail}
++ v(xunity.cs9)={start_unity_cs9} v(xunity.cs10)={start_unity_cs10} v(xunity.outin)={start_unity_outin} v(xunity.outip)={start_unity_outip} v(xunity.cms)={start_unity_cms} v(xunity.cmref)={start_unity_cmref}
++ v(xunity.zn)={start_unity_zn} v(xunity.zp)={start_unity_zp} v(xunity.sp)={start_unity_sp} v(xunity.sn)={start_unity_sn}
 
 * both arrays tracking
 xsamplerh avdd tophp tophn vmid tgonh tgonbh avdd 0 lesgain_sampler
@@ -56,16 +65,14 @@ set wr_vecnames
 * first-stage outputs d1 and d2), and once a sweep point has needed source stepping every later
 * point needs it too: each of the 14 operating points took 100 to 190 s. So one operating point
 * is found the slow way (source stepping here), and every analysis after it starts from its
-* first-stage outputs and converges in a few Newton steps. reset keeps the mismatch sample.
+* inner nodes and converges in a few Newton steps. reset keeps the mismatch sample.
 op
-let start_hg1 = v(xhg.d1)
-let start_hg2 = v(xhg.d2)
-let start_unity1 = v(xunity.d1)
-let start_unity2 = v(xunity.d2)
-alterparam start_hg1 = $&start_hg1
-alterparam start_hg2 = $&start_hg2
-alterparam start_unity1 = $&start_unity1
-alterparam start_unity2 = $&start_unity2
+foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip cms cmref zn zp sp sn
+  let start = v(xhg.$node)
+  alterparam start_hg_$node = $&start
+  let start = v(xunity.$node)
+  alterparam start_unity_$node = $&start
+end
 reset
 * Newton from that start converges in a few steps, so a tight tolerance costs little and
 * keeps the dc slopes to a few parts in 1e6

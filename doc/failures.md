@@ -92,6 +92,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: every one of the 14 operating points of a paths mismatch sample failed Newton and gmin stepping and converged only by source stepping, 100 to 190 CPU-s a sample.
 - Cause: from 0 V on the first-stage outputs (the gates of the output devices) the output stages conduct fully, and the sampler's switch controls start off, so the plates have no conducting path. Once one sweep point had needed source stepping, every later one did too.
 - Fix: nodesets on the switch controls at their tracking levels, and one operating point found by source stepping whose first-stage outputs start every later analysis of the run.
+- Later, with the telescopic first stages: at ff_cold the first-stage outputs alone were no longer enough, and every analysis again failed Newton, gmin and source stepping and ended in a transient operating point (paths 175 s a sample, loop 1432 s). Every inner node of both drivers now starts from the found operating point, so only the first one steps (paths 18 s a sample, loop 170 s at ff_cold, same figures within 0.2 degrees and 2 ps).
 
 ## Loop gain of 33 to 44 dB
 - Symptom: the unity path read 1.2 % low at tt and 1.7 % low at ff_cold, and little of the output stage's distortion was suppressed.
