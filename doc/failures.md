@@ -87,6 +87,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Cause: numerical, not the circuit. At the default relative tolerance of 1e-3 the StrongARM's regeneration inside the channel was not resolved: the correct side led by 80 mV 1.5 ns into the evaluation and had lost by 2 ns. Gear integration mended that decision but reversed others at ss_cold (4.25 LSB there).
 - Fix: `.options reltol=1e-4` in the channel and settle decks. The trapezoidal and Gear methods then give the same eight words at tt and ss_cold (worst 0.75 and 0.69 LSB), at about twice the run time.
 - Later runs: the comparator's inputs hold to about 0.1 mV until the latch moves, so no disturbance reaches it during evaluation. For about 1.2 ns at tt the drains charge through the weak tail, the step grows to 0.1 to 0.3 ns, and regeneration then takes about 0.5 ns with a time constant near 0.1 ns. The latch nodes hold about 1 fC, below the charge tolerance of 10 fC, so the truncation-error check does not see them, and one 0.29 ns step can land on the other latch state. Tighter charge tolerances did not finish, and a stronger tail (0.4 to 0.8 ns decisions at tt) raised the noise from 0.31 to about 0.4 mV with up to 2.7 mV of hysteresis on the comparator bench, so the decks stay at 1e-4.
+- Charge tolerance: at reltol 1e-3 with chgtol 1e-15 (trapezoidal) the channel bench gave the same eight words as at 1e-4 at tt in 626 CPU-s, but at ss_cold the -38.66 LSB level read -151 against -152. Gear gave the 1e-4 words at both corners, in 830 and 800 CPU-s, no faster than 1e-4, so the decks stay at 1e-4.
 
 ## Operating points of the paths and loop benches by source stepping only
 - Symptom: every one of the 14 operating points of a paths mismatch sample failed Newton and gmin stepping and converged only by source stepping, 100 to 190 CPU-s a sample.
