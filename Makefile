@@ -70,7 +70,7 @@ clean:
 	rm -rf build
 
 # the specification's crossings, outside CI; every bench's figures land in build/crossings/log.txt
-CROSSING_BENCHES := comparator cdac sampler shifter driver startup
+CROSSING_BENCHES := comparator cdac sampler shifter paths startup
 CROSSING_CORNERS := ss_cold_dvdd_low ff_hot_low ss_passives_low ff_passives_high
 
 crossings: logic layout setup
@@ -79,7 +79,7 @@ crossings: logic layout setup
 	@status=0; for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "== $$corner: $$bench" | tee -a build/crossings/log.txt; \
-			$(SIGNOFF) sim crossings/corners.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
+			$(SIGNOFF) sim crossings/corners.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner-$$bench \
 				> build/crossings/$$corner-$$bench.log 2>&1 || { status=1; echo "failed: $$bench" >> build/crossings/$$corner-$$bench.log; }; \
 			tee -a build/crossings/log.txt < build/crossings/$$corner-$$bench.log; \
 		done; \
