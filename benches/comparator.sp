@@ -65,9 +65,10 @@ meas tran flip_down find v(ramp_down) at=$&t_down
 let offset_mv = 1e3*(flip_up+flip_down)/2
 let hysteresis_mv = 1e3*(flip_up-flip_down)
 
-* decision delay for 0.3 mV, cycles 2 and 3 (both output edges)
-meas tran t_rise trig v(clkc) val=$&half rise=2 targ v(q_delay) val=$&half rise=1
-meas tran t_fall trig v(clkc) val=$&half rise=3 targ v(q_delay) val=$&half fall=1
+* decision delay for 0.3 mV, cycles 2 and 3 (both output edges); the output latch powers up in
+* either state (high at ff, 105 C, 1.62 V), so the edges are searched after the first decision
+meas tran t_rise trig v(clkc) val=$&half rise=2 targ v(q_delay) val=$&half rise=1 td=50n
+meas tran t_fall trig v(clkc) val=$&half rise=3 targ v(q_delay) val=$&half fall=1 td=50n
 let delay_rise_ns = 1e9*t_rise
 let delay_fall_ns = 1e9*t_fall
 
