@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic netlists setup layout layout-images test pytest signoff pending crossings clean
+.PHONY: all channel logic netlists setup layout extracted layout-images test pytest signoff pending crossings clean
 
 all: channel
 
@@ -22,7 +22,7 @@ $(SETUP_STAMP): requirements.txt
 
 CHANNEL_OUT := build/channel-$(CORNER)
 
-channel: logic layout setup
+channel: logic extracted setup
 	@echo "== channel bench at $(CORNER): the whole channel in ngspice with the logic in d_cosim, about 12 minutes on one core"
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --out $(CHANNEL_OUT)
 	@echo "== the eight held levels"
@@ -45,6 +45,15 @@ LAYOUT_CELLS := lesgain_bias lesgain_driver_unity lesgain_driver_hg
 layout:
 	$(PYTHON_EXE) layout/lesgain_cells.py build/gds $(LAYOUT_CELLS)
 
+# The channel's benches simulate the drawn cells from Magic's extraction with the
+# parallel fingers and strips of each device merged, because finger by finger the
+# loop bench ran past 30 minutes.
+extracted: layout
+	@for cell in $(LAYOUT_CELLS); do \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell > /dev/null || exit 1; \
+		python3 tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 layout-images: layout
 	@for cell in $(LAYOUT_CELLS); do \
 		$(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
@@ -56,7 +65,7 @@ pytest: setup
 	python3 -m pytest -q tests
 
 # every configuration, whole; an open row stands in signoff/pending
-signoff: logic layout
+signoff: logic extracted
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== $(SIGNOFF) run $$config"; \
@@ -76,7 +85,7 @@ CROSSINGS := "signoff/lesgain.toml --corner ss_cold --at dvdd=1.6" \
 	"crossings/passives.toml --corner ss_passives_low" \
 	"crossings/passives.toml --corner ff_passives_high"
 
-crossings: logic layout setup
+crossings: logic extracted setup
 	mkdir -p build/crossings
 	@git rev-parse --short HEAD > build/crossings/log.txt
 	@index=0; status=0; for crossing in $(CROSSINGS); do \
