@@ -523,21 +523,31 @@ class Block:
         trunk_nets += sorted((net for net, found in channels_of.items()
                               if len(found) > 1 and net not in trunk_nets),
                              key=lambda net: (min(channels_of[net]), net))
-        # trunks whose channels do not overlap share a column
+        # trunks whose channels do not overlap share a column, and a quiet net's
+        # column stays its own with an empty column on either side
         columns = []
+        quiet_columns = set()
         trunk_column = {}
         for net in trunk_nets:
             low, high = min(channels_of[net]), max(channels_of[net])
             for index, end in enumerate(columns):
-                if net not in self.ports and end < low:
+                if net not in self.ports and net not in self.quiet and index not in quiet_columns and end < low:
                     columns[index] = high
                     trunk_column[net] = index
                     break
             else:
                 trunk_column[net] = len(columns)
+                if net in self.quiet:
+                    quiet_columns.add(len(columns))
                 columns.append(high)
-        trunk_x = {net: 0.8 + column * TRUNK_PITCH for net, column in trunk_column.items()}
-        row_x = 0.8 + len(columns) * TRUNK_PITCH + 1.4
+        column_x = []
+        x = 0.8
+        for index in range(len(columns)):
+            if index:
+                x += TRUNK_PITCH * (2 if {index, index - 1} & quiet_columns else 1)
+            column_x.append(x)
+        trunk_x = {net: column_x[column] for net, column in trunk_column.items()}
+        row_x = column_x[-1] + TRUNK_PITCH + 1.4
 
         # tracks in each channel, left-edge first
         tracks = []
@@ -764,15 +774,17 @@ def interleaved(units, names):
 
 # both drivers: fet rows bottom up, each group shares one diffusion and is interleaved
 DRIVER_FET_ROWS = [
-    [["m7", "m8"], ["m0", "m11", "m14", "m15", "m23"], ["mcnp"], ["mcnn"]],
-    [["m1", "m2"], ["m16", "m17"], ["m18"], ["m9", "m10"]],
-    [["m3", "m4", "m12", "m13", "m19"], ["m20", "m21"], ["m22"]],
+    [["m7", "m8"], ["m0", "m11", "m23"], ["mcnp"], ["mcnn"]],
+    [["m1", "m2"], ["m14", "m15"], ["m16", "m17"], ["m18"], ["m9", "m10"]],
+    [["m3", "m4", "m12", "m19"], ["m13"], ["m20", "m21"], ["m22"]],
     [["m5", "m6"], ["mcpp"], ["mcpn"]],
 ]
-# nets of the feedback networks, kept a track apart from their neighbours in every channel
-DRIVER_QUIET_NETS = ["INP", "INN", "SP", "SN", "OUTP", "OUTN"]
-# sources of the clamps, gathered under the device
-DRIVER_LOW_NETS = {"mcnp": "OUTP", "mcnn": "OUTN", "mcpp": "OUTP", "mcpn": "OUTN"}
+# nets of the feedback networks and both stages' outputs, kept a track apart from their
+# neighbours in every channel and a column apart in the trunks
+DRIVER_QUIET_NETS = ["INP", "INN", "SP", "SN", "OUTP", "OUTN", "OUTIP", "OUTIN", "D1", "D2"]
+# nets gathered on a rail under the device: the clamps' sources, and the load units'
+# supply, whose straps would otherwise cross the CMFB gate bar
+DRIVER_LOW_NETS = {"mcnp": "OUTP", "mcnn": "OUTN", "mcpp": "OUTP", "mcpn": "OUTN", "m3": "AVDD"}
 DRIVER_RES_ROW = [["rzn", "rzp"], ["routp", "routn"], ["rcmp", "rcmn"], ["rref"], ["rdeg9", "rdeg10"]]
 
 
@@ -838,8 +850,8 @@ HG_RES = [
 
 HG_MIMS = [
     # name     w     l     top      bottom
-    ("cleadp", 5.5,  5.5,  "OUTP",  "SP"),
-    ("cleadn", 5.5,  5.5,  "OUTN",  "SN"),
+    ("cleadp", 7.7,  7.7,  "OUTP",  "SP"),
+    ("cleadn", 7.7,  7.7,  "OUTN",  "SN"),
     ("ccn",    20,   20,   "ZN",    "OUTIN"),
     ("ccp",    20,   20,   "ZP",    "OUTIP"),
     ("ccmp",   4,    4,    "OUTP",  "CMS"),
