@@ -54,7 +54,8 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - The feedback strings' distributed capacitance gives the high-gain path a group-delay lead of
        0.43 ns (0.59 ns at ss_hot) over the unity path.
      - A MIM capacitor near Cf/6 across each feedback string cancels the lead.
-     - paths bench, delay_skew row at every corner (extracted drivers pending)
+     - paths bench, delay_skew row at every corner on the extracted drivers, where the capacitor is sized
+       with the strings' wiring (Design failures, Group-delay lead of the extracted high-gain path)
    * - DR-7
      - serious
      - With a fixed IBIAS, gm falls at 105 C and beta*GBW reaches about 16 MHz at ss_hot, too slow to

@@ -850,8 +850,8 @@ HG_RES = [
 
 HG_MIMS = [
     # name     w     l     top      bottom
-    ("cleadp", 7.7,  7.7,  "OUTP",  "SP"),
-    ("cleadn", 7.7,  7.7,  "OUTN",  "SN"),
+    ("cleadp", 7.3,  7.3,  "OUTP",  "SP"),
+    ("cleadn", 7.3,  7.3,  "OUTN",  "SN"),
     ("ccn",    20,   20,   "ZN",    "OUTIN"),
     ("ccp",    20,   20,   "ZP",    "OUTIP"),
     ("ccmp",   4,    4,    "OUTP",  "CMS"),

@@ -123,8 +123,8 @@ xrfbn47 rfbn46 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
 * cancels the feedback strings' distributed lead
 * Sized on the extracted cell, where the wiring adds about 10 fF to every string
 * node. On this schematic alone the high-gain path therefore lags.
-xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 
 * first stage, telescopic for dc gain
 xm1 X1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9  $ weak inversion, gm/id near 20

@@ -43,8 +43,8 @@ def merge(lines):
         if len(set(nodes)) == 1:
             continue
 
-        # The kit's fixed-width resistor wrappers pass no m on to the resistor inside, and
-        # ngspice then drops the m of a merged wrapper, so the resistor is named directly.
+        # ngspice applies the m of a fixed-width wrapper's instance only when the deck also
+        # gives the kit's resistor itself an m, so merged strips name the resistor directly.
         fixed = FIXED_WIDTH.match(model)
         if fixed:
             model = fixed.group(1)

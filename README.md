@@ -14,7 +14,7 @@ The channel is spice/lesgain.spice. Every analog block is a hand-written transis
 
 ## Results
 
-All figures come from the CI run of commit a60e2cc (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). The channel's rows are simulated on the schematic netlists with junction areas and estimated wire loads. The drawn bias and drivers pass DRC, LVS and extraction in their own configurations, but the channel's benches do not run on their extracted netlists yet (signoff/pending, extracted_drivers). Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
+The figures of the first table come from the CI run of commit a60e2cc (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). They were simulated on the schematic netlists with junction areas and estimated wire loads. Since then signoff/lesgain.toml simulates the bias and both drivers from their extraction, and the figures measured that way so far are listed under Extracted drivers below. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -34,6 +34,27 @@ All figures come from the CI run of commit a60e2cc (`bash .ci/run` on a clean cl
 | logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | | | | not built |
 
 The full-scale samples of the settle bench convert within 1 LSB of their ideal codes after high-gain overload (fullscale_error_lsb 0 at three corners, 1 at ff_cold). On the first-cut drivers the miss in hg_settling came from the ramp out of overload, which leaves the clamp about 22 ns before the sample (doc/failures.md). At ss_cold the arrays' tracking switches add distortion that the drivers do not have (-54.3 dBc at the unity array against -65.9 dBc at the unity driver's output). The full list of open items, with their figures, is signoff/pending.
+
+### Extracted drivers
+
+From single runs of `signoff sim signoff/lesgain.toml` on the drawn bias and drivers of this branch (merged extraction, see Layout). The paths bench ran 20 fixed-seed samples at each corner. The settle run preceded the last change of the high-gain lead capacitor (7.7 um then, 7.3 um now).
+
+| Row | Limit | Figure | Bench and corner | Status |
+|---|---|---|---|---|
+| stability_hg | >= 60 deg | 51.1 deg | loop, tt | open |
+| stability_hg | >= 60 deg | 56.8 deg | loop, ss_hot | open |
+| stability_unity | >= 60 deg | 89.5 deg | loop, tt | met |
+| stability_unity | >= 60 deg | 89.2 deg | loop, ss_hot | met |
+| stability_cm | >= 45 deg | 49.0 deg | loop, tt | met |
+| stability_cm | >= 45 deg | 52.8 deg | loop, ss_hot | met |
+| delay_skew | <= 0.5 ns | 0.21 ns | paths, tt, sample 13 | met |
+| delay_skew | <= 0.5 ns | 0.53 ns | paths, ss_cold, sample 2 | open (1 of 20 samples) |
+| delay_skew | <= 0.5 ns | 0.41 ns | paths, ss_hot, sample 13 | met |
+| gain_ratio | <= 1.5 % | 0.27 % | paths, tt, sample 6 | met |
+| psrr (stretch) | >= 40 dB | 69.2 dB | paths, tt, sample 18 | met |
+| hg_settling | <= 3.1 mV | 37.6 mV | settle, tt | open |
+
+The high-gain loop's worst margin is with the array on and the clamp conducting at -0.8 V, and with the array off the same point gives 64.6 degrees at tt. The loop and paths benches were not run at ff_cold, nor the channel, distortion and startup benches at any corner, on the extracted cells.
 
 ### The eight held levels at typical
 
@@ -88,10 +109,12 @@ lesgain_bias, lesgain_driver_unity and lesgain_driver_hg are drawn by layout/les
 | Cell | Area | Wiring capacitance (extracted) |
 |---|---|---|
 | lesgain_bias | 16,962 um2 | 926 fF |
-| lesgain_driver_unity | 61,456 um2 | 2,323 fF |
-| lesgain_driver_hg | 114,315 um2 | 3,408 fF |
+| lesgain_driver_unity | 69,481 um2 | 2,357 fF |
+| lesgain_driver_hg | 124,787 um2 | 3,430 fF |
 
-Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias, and the closed-loop DC gain of each driver. The channel's benches still simulate the drivers' schematics, because on the extracted cells the high-gain loop's margin falls to 45.6 degrees (signoff/pending, extracted_drivers).
+Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias, and the closed-loop DC gain of each driver.
+
+The channel's benches simulate these cells from Magic's extraction, in which every finger and strip is a device of its own (417 transistors in the high-gain driver). `make extracted` takes that netlist from `signoff extract` and merges each set of parallel fingers or strips into one device with m and mult, because the kit scales the mismatch draw by mult. The merged netlists (build/merged/, never committed) hold the schematic's 28 transistors a driver and all of the wiring capacitance, and signoff/lesgain.toml names them as each cell's extracted netlist, which signoff matches against the schematic.
 
 ![lesgain_driver_hg](doc/layout_lesgain_driver_hg.png)
 
@@ -101,11 +124,12 @@ The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Ma
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, builds the logic and the layout, runs the channel bench at typical (about 12 minutes on one core) and prints the eight levels with their words and errors |
+| `make` | Installs the Python packages, builds the logic, the layout and its merged extraction, runs the channel bench at typical (about 12 minutes on one core) and prints the eight levels with their words and errors |
 | `make test` | Installs the Python packages, runs the Python tests, then `signoff run` on each configuration in signoff/ |
 | `make pending` | Prints the open items |
 | `make netlists` | Writes spice/lesgain_cdac.spice again from tools/cdac_netlist.py |
 | `make layout` | Draws the three cells into build/gds/ |
+| `make extracted` | Extracts the three cells and writes their merged netlists into build/merged/ |
 | `make layout-images` | Draws doc/layout_*.png from the GDS |
 | `make crossings` | Runs each block's shortest bench at the specification's crossings, outside CI, into build/crossings/log.txt |
 
@@ -123,6 +147,16 @@ Wall time of each run in the CI run above (8 cores shared by all runs):
 | startup | 88 s | 80 s | 80 s | 77 s |
 | distortion | 113 s | 110 s | 114 s | 99 s |
 | paths, 20 samples in all | 370 s | 432 s | 545 s | 3525 s |
+
+Runs on the merged extraction, with other work sharing the machine, took the following wall times (one core, each sample after the other):
+
+| Bench | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| loop | 161 s | 282 s | |
+| paths, 20 samples | 345 s | 374 s | 532 s |
+| settle | 1313 s | | |
+
+Magic's netlists with every finger a device of their own had kept the loop bench at tt running past 30 minutes.
 
 The whole of .ci/run took 43 minutes 37 seconds and 238 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. The channel and settle decks run at a relative tolerance of 1e-4 (doc/failures.md), and at ff_cold every operating point of the telescopic drivers in the loop and paths benches still needs gmin or source stepping.
 

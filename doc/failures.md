@@ -115,9 +115,24 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: on the first drawing each string node carried about 20 fF of wiring against about 8 fF a unit in the resistor model. Cause: the string units were interleaved over six rows, so every series link was a long met2 track. Fix: each pair of strings is interleaved unit by unit in a row with short links, now 9.8 fF a node on average.
 
 ## High-gain loop margin lost on the extracted drivers
-- Symptom: the loop bench at tt gives 45.6 degrees for the high-gain loop and 42.7 degrees for the common-mode loop on the extracted drivers, against 60.2 and 56.7 degrees on the schematic (Cc of 19 um, both with the telescopic first stages). With no input the high-gain margin falls from 85.1 to 77.3 degrees.
-- Cause: not found. Cutting the string wiring to half moved the margin by less than a degree, and a larger lead capacitor moved it by less than a degree. The extracted netlist also carries every finger as its own transistor, with its own junctions and gate wiring, which the schematic's nf devices do not.
-- Fix: none yet. The channel's benches keep the schematic drivers, and the drawn cells are judged in their own configurations (signoff/pending, extracted_drivers).
+- Symptom: the loop bench at tt gave 45.6 degrees for the high-gain loop and 42.7 degrees for the common-mode loop on the extracted drivers, against 60.2 and 56.7 degrees on the schematic (Cc of 19 um, both with the telescopic first stages). With no input the high-gain margin fell from 85.1 to 77.3 degrees.
+- Cause: found by removing groups of wiring capacitance from the extracted high-gain driver, with the other cells on their schematics (loop bench at tt, at 0 and +0.8 V). No single node carries the loss of the clamped loop at +0.8 V, which came back by 4.5 degrees without the summing nodes' wiring, 3.3 without that of the cascode sources and the tail, 2.9 without the first-stage outputs', 1.7 without the strings' and 1.3 without the outputs'. With no input the strings' wiring alone took 6 degrees. The common-mode loss at no input came back in full without the wiring of CMFB and CMR, whose node sets a pole near the common-mode crossover, and at +0.8 V largely without that of the tail, which with both clamps conducting can close a common-mode path through the input pair.
+- Fix: partly. The CMR diode has its own diffusion, so no CMR gate bar runs along the load units, and the AVDD columns of the load units join on a rail under the diffusion (CMFB wiring from 98 to 88 fF). The X1 and X2 pull-downs sit beside the cascodes (from 42 and 49 fF to 25 and 24 fF), and the trunks of the feedback, summing and output nets each have an empty column on either side (SN to OUTIP from 15 to 8.5 fF, D1 to D2 from 18 to 11 fF). The loop bench on the extracted drivers now gives 51.0 degrees for the high-gain loop and 49.0 degrees for the common-mode loop at tt, and 56.7 and 52.8 degrees at ss_hot, the high-gain figure at -0.8 V with the array on (64.6 degrees with it off at tt). The high-gain row stays an open item (extracted_drivers). Cc of 21 um instead of 20 um (21.4 um in the unity driver) gained 3.3 degrees at full scale and tt, but lowered the linear crossover by 8 %, which the settling of the high-gain path cannot spare, so it was not taken.
+
+## Loop bench too slow on the extracted drivers
+- Symptom: the loop bench at tt ran past 30 minutes on the extracted drivers.
+- Cause: Magic writes every finger and every resistor strip as a device of its own, 417 transistors in the high-gain driver against the schematic's 28.
+- Fix: `make extracted` merges each set of parallel fingers or strips of the extracted netlist into one device with m and mult, and the channel's configuration simulates that netlist. The loop bench at tt then took 161 s on the extracted drivers.
+
+## Merged extraction with the strings at twice their resistance
+- Symptom: the merged extraction gave a delay skew of 0.08 ns at tt without mismatch, and Magic's own netlist of the same layout 0.45 ns. The unity path alone was 0.44 ns faster.
+- Cause: Magic names each strip by the kit's fixed-width wrapper (sky130_fd_pr__res_high_po_5p73), and ngspice passes the m of such a wrapper on to the resistor inside only when some line of the deck gives sky130_fd_pr__res_high_po itself an m. The schematic drivers do, so the strings were right whenever one driver was a schematic and doubled when both were extracted.
+- Fix: a merged unit names sky130_fd_pr__res_high_po with its width. Merged and unmerged drivers now draw the same currents and give the same skew (0.450 ns, paths bench at tt without mismatch) and gain ratio.
+
+## Group-delay lead of the extracted high-gain path
+- Symptom: the paths bench at tt without mismatch gave a delay skew of 0.45 ns on the extracted drivers, against 0.04 ns on the schematic.
+- Cause: the wiring adds about 10 fF to every string node, so the 47-unit feedback strings lead by more than the lead capacitor, sized from the resistor model alone, cancels. The 12-unit unity strings change by a quarter as much, and their wiring to the summing nodes already covers it.
+- Fix: the high-gain lead capacitor is 7.3 um square instead of 5.5 um (layout and schematic). Without mismatch the high-gain path's delay less the unity path's is then -0.07 ns at tt, -0.17 ns at ss_hot and +0.16 ns at ss_cold (paths bench, extracted), where the high-gain delay rises as on the schematic. At 7.7 um it was +0.03 ns at tt and +0.27 ns at ss_cold. With mismatch the skew at ss_cold spreads with a sigma of 0.15 ns, and one of 20 samples reaches 0.53 ns (paths bench, extracted), so the row stays open there. The schematic alone now shows the high-gain path lagging by 0.39 ns at tt (paths bench, schematic, without mismatch).
 
 ## Unity-path distortion at ss, -40 C
 - Symptom: the distortion bench gives -54.3 dBc at the unity array at ss_cold for a full-scale tone near Nyquist, against -62 to -67 dBc at the other corners. The high-gain array reads -55.1 dBc at -20 dBFS there.
