@@ -43,10 +43,16 @@ From single runs of `signoff sim signoff/lesgain.toml` on the drawn bias and dri
 |---|---|---|---|---|
 | stability_hg | >= 60 deg | 51.1 deg | loop, tt | open |
 | stability_hg | >= 60 deg | 56.8 deg | loop, ss_hot | open |
+| stability_hg | >= 60 deg | 60.7 deg | loop, ss_cold | met |
+| stability_hg | >= 60 deg | 50.7 deg | loop, ff_cold | open |
 | stability_unity | >= 60 deg | 89.5 deg | loop, tt | met |
 | stability_unity | >= 60 deg | 89.2 deg | loop, ss_hot | met |
+| stability_unity | >= 60 deg | 92.6 deg | loop, ss_cold | met |
+| stability_unity | >= 60 deg | 89.8 deg | loop, ff_cold | met |
 | stability_cm | >= 45 deg | 49.0 deg | loop, tt | met |
 | stability_cm | >= 45 deg | 52.8 deg | loop, ss_hot | met |
+| stability_cm | >= 45 deg | 49.1 deg | loop, ss_cold | met |
+| stability_cm | >= 45 deg | 44.2 deg | loop, ff_cold | open |
 | delay_skew | <= 0.5 ns | 0.21 ns | paths, tt, sample 13 | met |
 | delay_skew | <= 0.5 ns | 0.53 ns | paths, ss_cold, sample 2 | open (1 of 20 samples) |
 | delay_skew | <= 0.5 ns | 0.41 ns | paths, ss_hot, sample 13 | met |
@@ -54,7 +60,7 @@ From single runs of `signoff sim signoff/lesgain.toml` on the drawn bias and dri
 | psrr (stretch) | >= 40 dB | 69.2 dB | paths, tt, sample 18 | met |
 | hg_settling | <= 3.1 mV | 37.6 mV | settle, tt | open |
 
-The high-gain loop's worst margin is with the array on and the clamp conducting at -0.8 V, and with the array off the same point gives 64.6 degrees at tt. The loop and paths benches were not run at ff_cold, nor the channel, distortion and startup benches at any corner, on the extracted cells.
+The high-gain loop's worst margin is with the array on and the clamp conducting at -0.8 V, and with the array off the same point gives 64.6 degrees at tt. The paths bench was not run at ff_cold, nor the settle bench beyond tt, nor the channel, distortion and startup benches at any corner, on the extracted cells.
 
 ### The eight held levels at typical
 
@@ -150,11 +156,11 @@ Wall time of each run in the CI run above (8 cores shared by all runs):
 
 Runs on the merged extraction, with other work sharing the machine, took the following wall times (one core, each sample after the other):
 
-| Bench | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| loop | 161 s | 282 s | |
-| paths, 20 samples | 345 s | 374 s | 532 s |
-| settle | 1313 s | | |
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| loop | 161 s | 282 s | 197 s | 895 s |
+| paths, 20 samples | 345 s | 374 s | 532 s | |
+| settle | 1313 s | | | |
 
 Magic's netlists with every finger a device of their own had kept the loop bench at tt running past 30 minutes.
 
