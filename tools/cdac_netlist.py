@@ -8,7 +8,10 @@ DEVICES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
            "nl": "sky130_fd_pr__nfet_01v8_lvt", "pl": "sky130_fd_pr__pfet_01v8_lvt"}
 
 # switch widths for a 64-unit half, in um; smaller halves scale down to the minimum width
-GATE_N, GATE_P, DAC_P, DAC_N = 6.0, 8.0, 16.0, 2.0
+# The input gates are twice the width that settling needs. At ss, -40 C and 1.62 V neither LVT
+# device conducts well at mid-supply, and the signal-dependent resistance set the unity path's
+# distortion near Nyquist. The drivers see only the added junctions, small beside the 2 pF array.
+GATE_N, GATE_P, DAC_P, DAC_N = 12.0, 16.0, 16.0, 2.0
 MINIMUM_WIDTH = 0.42
 STRIP_WIDTH = 1.264
 UNIT_FF = 8
@@ -88,7 +91,7 @@ def netlist():
                 dac_p, dac_n = scaled(DAC_P, units), scaled(DAC_N, units)
                 lines += [f"* {plate}, {units:g} units",
                           capacitor(plate, top, plate, units),
-                          fet(f"tn_{plate}", source, "TGON", plate, "AVSS", "nl", gate_n, 0.25),
+                          fet(f"tn_{plate}", source, "TGON", plate, "AVSS", "nl", gate_n, 0.25, fingers_for(gate_n)),
                           fet(f"tp_{plate}", source, "TGONB", plate, "AVDD", "pl", gate_p, 0.35, fingers_for(gate_p)),
                           fet(f"pd_{plate}", plate, data, f"vref_{side}", "AVDD", "pl", dac_p, 0.35, fingers_for(dac_p)),
                           fet(f"nd_{plate}", plate, data, f"gnd_{side}", "AVSS", "n", dac_n, 0.15),
