@@ -10,7 +10,7 @@ DEVICES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
 # switch widths for a 64-unit half, in um; smaller halves scale down to the minimum width
 # The input gates are twice the width that settling needs. At ss, -40 C and 1.62 V neither LVT
 # device conducts well at mid-supply, and the signal-dependent resistance set the unity path's
-# distortion near Nyquist. The drivers see only the added junctions, small beside the 2 pF array.
+# distortion near Nyquist.
 GATE_N, GATE_P, DAC_P, DAC_N = 12.0, 16.0, 16.0, 2.0
 MINIMUM_WIDTH = 0.42
 STRIP_WIDTH = 1.264
@@ -75,6 +75,12 @@ def netlist():
     for side in "pn":
         lines.append(fet(f"pe_{side}", f"vref_{side}", "enable_b", "VREF", "AVDD", "pl", 128.0, 0.35, 32))
         lines.append(fet(f"ne_{side}", f"gnd_{side}", "enable", "AVSS", "AVSS", "n", 8.0, 0.15, 2))
+    lines.append("")
+    lines += ["* input resistors, one a side",
+              "* The doubled input gates took 2.6 degrees from the clamped high-gain loop at tt and more",
+              "* at ff -40 C. About 130 ohm of linear poly a side gives the drivers that isolation back."]
+    for side, port in (("p", "INP"), ("n", "INN")):
+        lines.append(f"xrin_{side} {port} gates_{side} AVSS sky130_fd_pr__res_high_po w=5.73 l=1")
     lines += ["",
               "* Every half is one MIM strip 1.264 um wide, so all carry the same edge",
               "* capacitance and the weights keep their ratios across the cap corners.",
@@ -82,7 +88,7 @@ def netlist():
               "* The VREF device is 16 um for 64 units because it has only 0.83 V of drive",
               "* against |vt| of 0.69 V at ss -40 C.",
               ""]
-    for side, top, source in (("p", "TOPP", "INP"), ("n", "TOPN", "INN")):
+    for side, top, source in (("p", "TOPP", "gates_p"), ("n", "TOPN", "gates_n")):
         for units, bit in HALVES:
             for half in "ab":
                 plate = f"{side}{bit}{half}"
