@@ -75,10 +75,11 @@ def netlist():
     for side in "pn":
         lines.append(fet(f"pe_{side}", f"vref_{side}", "enable_b", "VREF", "AVDD", "pl", 128.0, 0.35, 32))
         lines.append(fet(f"ne_{side}", f"gnd_{side}", "enable", "AVSS", "AVSS", "n", 8.0, 0.15, 2))
-    lines.append("")
-    lines += ["* input resistors, one a side",
-              "* The doubled input gates took 2.6 degrees from the clamped high-gain loop at tt and more",
-              "* at ff -40 C. About 130 ohm of linear poly a side gives the drivers that isolation back."]
+    lines += ["",
+              "* input resistors, one a side",
+              "* The doubled input gates took 2.6 degrees from the clamped high-gain loop at tt and left",
+              "* 58.9 degrees at ff -40 C. About 130 ohm of linear poly a side gives the drivers that",
+              "* isolation back."]
     for side, port in (("p", "INP"), ("n", "INN")):
         lines.append(f"xrin_{side} {port} gates_{side} AVSS sky130_fd_pr__res_high_po w=5.73 l=1")
     lines += ["",

@@ -121,5 +121,15 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 
 ## Unity-path distortion at ss, -40 C
 - Symptom: the distortion bench gives -54.3 dBc at the unity array at ss_cold for a full-scale tone near Nyquist, against -62 to -67 dBc at the other corners. The high-gain array reads -55.1 dBc at -20 dBFS there.
-- Cause: a copy of the bench that reads the drivers' outputs instead gives -65.9 dBc for the unity driver and -83.3 dBc for the high-gain driver at ss_cold, so the distortion is added between the drivers and the plates. The arrays' bottom-plate transmission gates are LVT devices whose gate drive at mid-supply is small at ss, -40 C and 1.62 V, and their resistance moves with the signal.
-- Fix: none yet (signoff/pending, unity_thd). Wider or boosted gates are the next attempt.
+- Cause: the arrays' input transmission gates. A copy of the bench that reads the drivers' outputs gives -65.9 dBc for the unity driver. Copies that widened one group of switches at a time left the figure at -54.3 dBc with top-plate switches four times as wide, and gave -58.6 dBc with the input NMOS and -59.0 dBc with the input PMOS twice as wide. At ss, -40 C and 1.62 V neither LVT device has much overdrive near mid-supply, so the gate's resistance moves with the signal (unity_thd, attempt 1).
+- Fix: both devices of every input gate are twice as wide, and the TGON and TGONB drivers grew with their load. The distortion bench gives -61.7 dBc at ss_cold and -62.5 dBc at tt for the unity path (commit 2173997, schematic).
+
+## High-gain loop margin lost to the wider input gates
+- Symptom: with the input gates doubled, the clamped high-gain loop with the arrays on fell from 64.0 to 61.4 degrees at tt and to 58.9 degrees at ff_cold (loop bench, schematic).
+- Cause: the gates' resistance in series with the 2 pF array places a zero two to three times above the clamped loop's crossover (150 to 230 MHz), and the loop relied on its phase lead. Nearly halving the resistance moved the zero up and took much of that lead.
+- Fix: one res_high_po of about 130 ohm between each array input and its gates. It is linear, so it gives the isolation back without the distortion. The high-gain margin with the arrays on is 66.4 degrees at tt and 65.3 degrees at ff_cold (loop bench, commit 2173997, schematic).
+
+## Loop probe of the wrong sign at ff_cold
+- Symptom: with the input resistors added, the loop bench at ff_cold gave no figure. The unloaded high-gain copy at +0.8 V read a loop gain of -8.9e4 at 10 Hz, although that copy holds no array and gave 74.7 degrees before.
+- Cause: at ff_cold both tight-tolerance operating points of every input point fail source stepping and come from ngspice's transient operating point, so the small step that the probe current makes between them is not reliable. Any change elsewhere in the deck moves that error.
+- Fix: none yet. The margins at ff_cold are read from the run's tables without that point (unity_thd, attempt 1).
