@@ -1,6 +1,6 @@
 # unity_thd, attempt 1
 
-Each array's plates track the driver through one transmission gate a plate (an NMOS LVT at L = 0.25 um and a PMOS LVT at L = 0.35 um, 6 and 8 um for a 64-unit half), and the top plates are held at VMID by three NMOS LVT switches in the sampler. At ss, -40 C and 1.62 V the unity path read -54.3 dBc at its MSB plates against -65.9 dBc at the unity driver's output.
+Each array's plates track the driver through one transmission gate a plate (an NMOS LVT at L = 0.25 um and a PMOS LVT at L = 0.35 um, 6 and 8 um for a 64-unit half), and the top plates are held at VMID by NMOS LVT switches in the sampler. At ss, -40 C and 1.62 V the unity path read -54.3 dBc at its MSB plates against -65.9 dBc at the unity driver's output.
 
 The switch that sets it was found on copies of the distortion bench's deck at ss_cold, each widening one group of switches with a multiplier (commit f0a8a96, schematic netlists, full-scale tone only).
 
@@ -14,7 +14,7 @@ The switch that sets it was found on copies of the distortion bench's deck at ss
 | Both input devices twice as wide | -62.4 dBc | -65.9 dBc |
 | Both input devices four times as wide | -73.1 dBc | -65.8 dBc |
 
-The top-plate switches sit at VMID and carry only the signal current, so their resistance hardly moves. The input gates set the distortion, and both of their devices take part. The NMOS is weak at the top of the swing and the PMOS at the bottom, and near mid-supply neither has much overdrive at ss, -40 C. The distortion falls about as fast as the gates' resistance, and the driver's own distortion does not change with the gate width.
+The top-plate switches sit at VMID and carry only the signal current, so their resistance hardly moves. The input gates set the distortion, and both of their devices take part. The NMOS is weak at the top of the swing and the PMOS at the bottom, and near mid-supply neither has much overdrive at ss, -40 C. The distortion falls a little faster than the gates' resistance, and the driver's own distortion does not change with the gate width.
 
 ## Change
 
@@ -47,7 +47,9 @@ Runs: `signoff sim signoff/lesgain.toml BENCH --corner CORNER --schematic`, sche
 | loop | pm_cm_deg | ss_cold | | 63.1 | 63.1 |
 | loop | pm_cm_deg | ff_cold | 56.3 | | 56.3 |
 | channel | level_error_lsb | tt | 0.25 | 0.25 | 0.25 |
+| channel | level_error_lsb | ss_hot | | | 0.75 |
 | channel | level_error_lsb | ss_cold | | 0.25 | 0.25 |
+| channel | level_error_lsb | ff_cold | 1.00 | | 1.00 |
 | channel | power_mw | tt | 3.21 | 3.22 | 3.22 |
 
 The 64.0 degrees of the former arrays at tt come from a copy of the loop deck with the former arrays and sampler, not from the CI run. The high-gain figure at ss_cold is set by the unloaded copy at full scale, which holds no array. At ss_hot the unity path lost 3.4 dB with the wider gates and still meets its row by 7.8 dB. The cause was not looked for.
