@@ -8,7 +8,10 @@ DEVICES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
            "nl": "sky130_fd_pr__nfet_01v8_lvt", "pl": "sky130_fd_pr__pfet_01v8_lvt"}
 
 # switch widths for a 64-unit half, in um; smaller halves scale down to the minimum width
-GATE_N, GATE_P, DAC_P, DAC_N = 6.0, 8.0, 16.0, 2.0
+# The input gates are twice the width that settling needs. At ss, -40 C and 1.62 V neither LVT
+# device conducts well at mid-supply, and the signal-dependent resistance set the unity path's
+# distortion near Nyquist.
+GATE_N, GATE_P, DAC_P, DAC_N = 12.0, 16.0, 16.0, 2.0
 MINIMUM_WIDTH = 0.42
 STRIP_WIDTH = 1.264
 UNIT_FF = 8
@@ -73,13 +76,20 @@ def netlist():
         lines.append(fet(f"pe_{side}", f"vref_{side}", "enable_b", "VREF", "AVDD", "pl", 128.0, 0.35, 32))
         lines.append(fet(f"ne_{side}", f"gnd_{side}", "enable", "AVSS", "AVSS", "n", 8.0, 0.15, 2))
     lines += ["",
+              "* input resistors, one a side",
+              "* The doubled input gates took 2.6 degrees from the clamped high-gain loop at tt and left",
+              "* 58.9 degrees at ff -40 C. About 130 ohm of linear poly a side gives the drivers that",
+              "* isolation back."]
+    for side, port in (("p", "INP"), ("n", "INN")):
+        lines.append(f"xrin_{side} {port} gates_{side} AVSS sky130_fd_pr__res_high_po w=5.73 l=1")
+    lines += ["",
               "* Every half is one MIM strip 1.264 um wide, so all carry the same edge",
               "* capacitance and the weights keep their ratios across the cap corners.",
               "* Switch widths follow the half, so every plate has about the same time constant.",
               "* The VREF device is 16 um for 64 units because it has only 0.83 V of drive",
               "* against |vt| of 0.69 V at ss -40 C.",
               ""]
-    for side, top, source in (("p", "TOPP", "INP"), ("n", "TOPN", "INN")):
+    for side, top, source in (("p", "TOPP", "gates_p"), ("n", "TOPN", "gates_n")):
         for units, bit in HALVES:
             for half in "ab":
                 plate = f"{side}{bit}{half}"
@@ -88,7 +98,7 @@ def netlist():
                 dac_p, dac_n = scaled(DAC_P, units), scaled(DAC_N, units)
                 lines += [f"* {plate}, {units:g} units",
                           capacitor(plate, top, plate, units),
-                          fet(f"tn_{plate}", source, "TGON", plate, "AVSS", "nl", gate_n, 0.25),
+                          fet(f"tn_{plate}", source, "TGON", plate, "AVSS", "nl", gate_n, 0.25, fingers_for(gate_n)),
                           fet(f"tp_{plate}", source, "TGONB", plate, "AVDD", "pl", gate_p, 0.35, fingers_for(gate_p)),
                           fet(f"pd_{plate}", plate, data, f"vref_{side}", "AVDD", "pl", dac_p, 0.35, fingers_for(dac_p)),
                           fet(f"nd_{plate}", plate, data, f"gnd_{side}", "AVSS", "n", dac_n, 0.15),
