@@ -22,8 +22,8 @@ Where that run belongs to a part not built yet, the part is named and stands in 
        current drops, and the pin moves by millivolts through the 50 ohm source. THD near -51 dBc puts
        the sub-ADC at 48 to 50 dB.
      - Output clamp inside the high-gain feedback, so the loop stays closed in overload. Its leakage
-       should stay under 0.1 % of the feedback current over the path's range at 105 C. The first cut
-       leaks about 0.3 %, which is listed as open.
+       should stay under 0.1 % of the feedback current over the path's range at 105 C. With the clamp
+       taps at 10/34 of AVDD it is 0.092 % at 46 LSB at ss_hot (copy of the driver bench, schematic).
      - settle bench prints input_kink_mv at +-1.0 full scale; model sub_sndr_db (model pending)
    * - DR-2
      - serious
@@ -111,8 +111,9 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - A diode or MOS clamp cannot both leak under 0.1 % at 0.29 V a side and hold 0.5 V a side at full
        scale, and a fixed clamp level leaves the output stage no headroom at ss_cold.
      - Clamp gates from replicas in lesgain_bias tied to taps of the VMID string, so the level follows
-       process, temperature and VMID (0.53 to 0.60 V a side measured). Leakage is about 0.3 %, so that part
-       is still open.
+       process, temperature and VMID. With the taps at 10/34 of AVDD the level at full scale is 0.66 V a
+       side at ss_hot, and the leakage at 46 LSB is 0.092 % at ss_hot and 0.024 % at tt (copy of the
+       driver bench, schematic). Taps at 11/34 cost the high-gain loop its gain at full scale at ss_cold.
      - driver bench (clamp level, compression at 0.29 V, settling after +-0.8 V); clamp leakage listed in
        signoff/pending
    * - R2-5
@@ -142,7 +143,11 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - The clamp lifts the high-gain feedback factor from 0.20 towards 0.9, so the loop is compensated for
        the clamped case and is slow in the linear one. The ramp out of overload misses hg_settling by 23 to
        58 mV.
-     - Open. A clamp that does not raise the feedback factor is the next attempt.
+     - Open. A clamp against the supplies keeps the feedback factor but opens the loop in overload, and
+       the first stage's slow return made the ramp's error 2 to 4 times larger (hg_settling, attempt 2). The
+       clamp stays on the summing nodes, with its replica taps moved from 8/34 to 10/34 of AVDD so that it
+       lets go earlier. The ramp's error at ss_hot fell from 81.7 to 39.7 mV (settle bench, schematic,
+       hg_settling, attempt 3).
      - settle bench, hg_settling row (listed as open with its figure)
    * - R3-4
      - serious
@@ -155,8 +160,12 @@ Where that run belongs to a part not built yet, the part is named and stands in 
    * - R3-5
      - serious
      - The clamp's soft knee leaks 0.3 % at the switch point, and MODE 2 compresses by about 3 % near 60 LSB.
-     - Open, with R3-3.
-     - clamp_leakage in signoff/pending
+     - Clamp taps at 10/34 of AVDD. At 46 LSB the clamp carries 0.092 % of the differential feedback
+       current at ss_hot, 0.040 % at ss_cold, 0.024 % at tt and 0.003 % at ff_cold, and the high-gain path
+       stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot (70, 76 and 86 LSB at
+       the other three), against 48 LSB at ss_hot before (copy of the driver bench with sensed clamp
+       drains, schematic).
+     - DC sweep in a copy of the driver bench; the leakage is no row and is not rerun in CI
    * - R3-6
      - minor
      - A 1 LSB decision followed the integration method at a relative tolerance of 1e-3.

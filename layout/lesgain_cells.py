@@ -691,10 +691,10 @@ BIAS_RES = [
     ("rsb",   1,  30,  1,      "IBIAS", "VBN"),
 ] + [
     (f"r{index}", 1, 2.5, 1, a, b) for index, (a, b) in enumerate(zip(
-        ["AVDD"] + [f"top{n}" for n in range(1, 9)] + ["AH"] + [f"mdh{n}" for n in range(1, 8)]
-        + ["VMID"] + [f"mdl{n}" for n in range(1, 8)] + ["AL"] + [f"bot{n}" for n in range(1, 9)],
-        [f"top{n}" for n in range(1, 9)] + ["AH"] + [f"mdh{n}" for n in range(1, 8)] + ["VMID"]
-        + [f"mdl{n}" for n in range(1, 8)] + ["AL"] + [f"bot{n}" for n in range(1, 9)] + ["AVSS"]))
+        ["AVDD"] + [f"top{n}" for n in range(1, 7)] + ["AH"] + [f"mdh{n}" for n in range(1, 10)]
+        + ["VMID"] + [f"mdl{n}" for n in range(1, 10)] + ["AL"] + [f"bot{n}" for n in range(1, 7)],
+        [f"top{n}" for n in range(1, 7)] + ["AH"] + [f"mdh{n}" for n in range(1, 10)] + ["VMID"]
+        + [f"mdl{n}" for n in range(1, 10)] + ["AL"] + [f"bot{n}" for n in range(1, 7)] + ["AVSS"]))
 ]
 
 BIAS_MIMS = [

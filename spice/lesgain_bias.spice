@@ -14,16 +14,17 @@ xmp0 VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2
 xmpt VBT VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 xmnt VBT VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=16 m=16  $ 16 tail units, 1.25 uA each
 
-* VMID and the clamp taps, AVDD/2 +- 8/34 AVDD
+* VMID and the clamp taps, AVDD/2 +- 10/34 AVDD
+* The taps sit as far out as the drivers' output stages allow at ss, -40 C and
+* 1.62 V, so the high-gain clamp releases early out of overload and its knee
+* leaks little at the switch point.
 xrtop1 AVDD top1 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrtop2 top1 top2 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrtop3 top2 top3 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrtop4 top3 top4 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrtop5 top4 top5 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrtop6 top5 top6 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrtop7 top6 top7 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrtop8 top7 top8 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrtop9 top8 AH AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrtop7 top6 AH AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdh1 AH mdh1 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdh2 mdh1 mdh2 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdh3 mdh2 mdh3 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
@@ -31,7 +32,9 @@ xrmdh4 mdh3 mdh4 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdh5 mdh4 mdh5 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdh6 mdh5 mdh6 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdh7 mdh6 mdh7 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrmdh8 mdh7 VMID AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrmdh8 mdh7 mdh8 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrmdh9 mdh8 mdh9 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrmdh10 mdh9 VMID AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdl1 VMID mdl1 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdl2 mdl1 mdl2 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdl3 mdl2 mdl3 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
@@ -39,16 +42,16 @@ xrmdl4 mdl3 mdl4 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdl5 mdl4 mdl5 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdl6 mdl5 mdl6 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrmdl7 mdl6 mdl7 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrmdl8 mdl7 AL AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrmdl8 mdl7 mdl8 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrmdl9 mdl8 mdl9 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrmdl10 mdl9 AL AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrbot1 AL bot1 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrbot2 bot1 bot2 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrbot3 bot2 bot3 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrbot4 bot3 bot4 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrbot5 bot4 bot5 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xrbot6 bot5 bot6 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrbot7 bot6 bot7 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrbot8 bot7 bot8 AVSS sky130_fd_pr__res_high_po w=1 l=2.5
-xrbot9 bot8 AVSS AVSS sky130_fd_pr__res_high_po w=1 l=2.5
+xrbot7 bot6 AVSS AVSS sky130_fd_pr__res_high_po w=1 l=2.5
 xcmid VMID AVSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * clamp replicas at 1 uA, their sources on the taps

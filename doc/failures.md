@@ -80,7 +80,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 ## High-gain recovery from a ramp out of overload
 - Symptom: in the settle bench, a 5 V/us ramp out of full-scale overload, landing at 45 LSB at the sampling instant, is 23 mV (tt) to 58 mV (ss_hot) off its linear response. Both steps out of overload settle to 0.15 mV.
 - Cause: the clamp releases only about 22 ns before that sample, and its knee is soft, so the loop has too little time to build its ramp lag. Even a hard clamp at 0.5 V a side leaves about 6 mV with the 7 ns loop time constant at tt.
-- Fix: none yet. The hg_settling row stays open with its figure.
+- Fix: only in part. The clamp's taps moved outward (see Soft clamp knee at the switch point), which halves the ramp's error, and the hg_settling row stays open with its figure.
 
 ## A 1 LSB decision reversed in the channel
 - Symptom: at tt the unity conversion of -49.5 LSB read -48, two codes off. The top plates held -3.4 mV before the decision, the comparator answered positive, and the same comparator on its own bench decided such inputs correctly.
@@ -123,3 +123,18 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: the distortion bench gives -54.3 dBc at the unity array at ss_cold for a full-scale tone near Nyquist, against -62 to -67 dBc at the other corners. The high-gain array reads -55.1 dBc at -20 dBFS there.
 - Cause: a copy of the bench that reads the drivers' outputs instead gives -65.9 dBc for the unity driver and -83.3 dBc for the high-gain driver at ss_cold, so the distortion is added between the drivers and the plates. The arrays' bottom-plate transmission gates are LVT devices whose gate drive at mid-supply is small at ss, -40 C and 1.62 V, and their resistance moves with the signal.
 - Fix: none yet (signoff/pending, unity_thd). Wider or boosted gates are the next attempt.
+
+## High-gain clamp against the supplies
+- Symptom: with the clamp drains moved from the summing nodes to AVDD and AVSS, the ramp out of overload was 334 mV off its linear response at ss_hot (169 mV with half the Cc), against 80 mV with the clamp on the summing nodes.
+- Cause: the loop is open while the output is held, so the first stage is driven to one side, and its outputs must slew back before the output can leave the clamp, 12 to 20 ns after the linear response has crossed the clamp level.
+- Fix: the clamp stays on the summing nodes (hg_settling, attempt 2).
+
+## Soft clamp knee at the switch point
+- Symptom: at 46 LSB the high-gain clamps carried 0.80 % of the differential feedback current at ss_hot (0.23 % at tt), which compressed the gain there by 0.79 %, and the ramp out of overload reached its linear response only a few nanoseconds before the sampling instant.
+- Cause: the clamp devices conduct exponentially below their level, and with the replica taps at 8/34 of AVDD from VMID that level (0.58 V a side at full scale at ss_hot) was only 0.29 V above the switch point.
+- Fix: the taps at 10/34 of AVDD (hg_settling, attempt 3). The leakage at 46 LSB is 0.092 % at ss_hot and 0.024 % at tt, and the ramp's error fell from 81.7 to 39.7 mV at ss_hot.
+
+## High-gain loop lost at full scale with the clamp taps at 11/34
+- Symptom: the loop bench at ss_cold gave 77.9 degrees for the high-gain loop, taken at 0.5 V. At 0.8 V the crossing read 433.9 degrees, the loop gain was 33 dB at 10 Hz against 73 dB with the old taps, and its phase rose by up to 258 degrees before the crossing instead of falling.
+- Cause: the output held 0.67 V below VMID at 1.62 V and -40 C, where the driver has lost most of its gain. The bench reports the smallest of 180 degrees plus the unwrapped phase at each crossing, so a crossing whose phase has gained a turn drops out.
+- Fix: the taps at 10/34, where that point gives 57 dB and 70.8 degrees with an ordinary phase curve. The loop bench's script does not yet reject a phase that rises above its value at 10 Hz.
