@@ -37,8 +37,11 @@ The other rows on the same netlists (schematic):
 | loop | ff_cold | pm_hg 61.6 deg, pm_unity 92.1 deg, pm_cm 57.2 deg |
 | paths, no mismatch | tt | ratio error 0.109 %, delay skew 0.037 ns |
 | paths, no mismatch | ss_hot | ratio error 0.109 %, delay skew 0.085 ns |
+| paths, no mismatch | ss_cold | ratio error 0.110 %, delay skew 0.195 ns (0.193 ns with the old taps) |
+| paths, no mismatch | ff_cold | ratio error 0.122 %, delay skew 0.121 ns |
 | channel | tt | level error 0.19 LSB, power 3.21 mW |
 | distortion | ss_cold | unity THD -54.3 dBc, high-gain THD -55.3 dBc |
+| startup | tt, ss_cold | 1.05 us, 2.80 us |
 
 ## Analysis
 
