@@ -51,7 +51,11 @@ def phase_margin(frequency, gain, name="loop"):
     logf = np.log10(frequency)
     share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
     at = phase[index] + share * (phase[index + 1] - phase[index])
-    return 180 + np.degrees(at), 10 ** (logf[index] + share * (logf[index + 1] - logf[index]))
+    margin = 180 + np.degrees(at)
+    # a phase that has risen above its low-frequency value means a broken loop, not a large margin
+    if margin > 180:
+        raise MeasurementError(f"{name}: the phase at the crossing lies above its low-frequency value ({margin:.1f} degrees)")
+    return margin, 10 ** (logf[index] + share * (logf[index + 1] - logf[index]))
 
 
 def margins(folder):

@@ -87,6 +87,13 @@ def test_positive_feedback_fails():
         loop.phase_margin(frequency, -two_pole(frequency))
 
 
+def test_phase_risen_a_turn_fails():
+    frequency = np.logspace(3, 10, 141)
+    turn = np.exp(2j * np.pi * np.minimum(frequency / 1e6, 1))
+    with pytest.raises(MeasurementError, match="above its low-frequency value"):
+        loop.phase_margin(frequency, two_pole(frequency) * turn)
+
+
 def test_gain_below_one_fails():
     frequency = np.logspace(3, 10, 141)
     with pytest.raises(MeasurementError, match="below 1"):

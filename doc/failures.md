@@ -149,7 +149,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 ## Loop probe of the wrong sign at ff_cold
 - Symptom: with the input resistors added, the loop bench at ff_cold gave no figure. The unloaded high-gain copy at +0.8 V read a loop gain of -8.9e4 at 10 Hz, although that copy holds no array and gave 74.7 degrees before.
 - Cause: at ff_cold both tight-tolerance operating points of every input point fail source stepping and come from ngspice's transient operating point, so the small step that the probe current makes between them is not reliable. Any change elsewhere in the deck moves that error.
-- Fix: none yet. The margins at ff_cold are read from the run's tables without that point (unity_thd, attempt 1).
+- Fix: every inner node of the drivers now starts from the found operating point (see the entry on operating points above), so no operating point at ff_cold falls back to the transient one, and the loop bench at ff_cold gives all its points again (loop bench, commit e351700, extracted drivers).
 
 ## High-gain clamp against the supplies
 - Symptom: with the clamp drains moved from the summing nodes to AVDD and AVSS, the ramp out of overload was 334 mV off its linear response at ss_hot (169 mV with half the Cc), against 80 mV with the clamp on the summing nodes.
@@ -164,4 +164,4 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 ## High-gain loop lost at full scale with the clamp taps at 11/34
 - Symptom: the loop bench at ss_cold gave 77.9 degrees for the high-gain loop, taken at 0.5 V. At 0.8 V the crossing read 433.9 degrees, the loop gain was 33 dB at 10 Hz against 73 dB with the old taps, and its phase rose by up to 258 degrees before the crossing instead of falling.
 - Cause: the output held 0.67 V below VMID at 1.62 V and -40 C, where the driver has lost most of its gain. The bench reports the smallest of 180 degrees plus the unwrapped phase at each crossing, so a crossing whose phase has gained a turn drops out.
-- Fix: the taps at 10/34, where that point gives 57 dB and 70.8 degrees with an ordinary phase curve. The loop bench's script does not yet reject a phase that rises above its value at 10 Hz.
+- Fix: the taps at 10/34, where that point gives 57 dB and 70.8 degrees with an ordinary phase curve. The loop bench's script now fails a crossing whose phase lies above its low-frequency value, in place of reading it as a large margin.
