@@ -77,11 +77,12 @@ def netlist():
         lines.append(fet(f"ne_{side}", f"gnd_{side}", "enable", "AVSS", "AVSS", "n", 8.0, 0.15, 2))
     lines += ["",
               "* input resistors, one a side",
-              "* The doubled input gates took 2.6 degrees from the clamped high-gain loop at tt and left",
-              "* 58.9 degrees at ff -40 C. About 130 ohm of linear poly a side gives the drivers that",
-              "* isolation back."]
+              "* The doubled input gates took the isolation between each driver and its 2 pF array,",
+              "* and with the drawn drivers' wiring the clamped high-gain loop kept 53 degrees at tt",
+              "* with the arrays on. About 1 kohm of linear poly a side gives 62.6 degrees there and",
+              "* adds no distortion, because it is linear."]
     for side, port in (("p", "INP"), ("n", "INN")):
-        lines.append(f"xrin_{side} {port} gates_{side} AVSS sky130_fd_pr__res_high_po w=5.73 l=1")
+        lines.append(f"xrin_{side} {port} gates_{side} AVSS sky130_fd_pr__res_high_po w=5.73 l=16")
     lines += ["",
               "* Every half is one MIM strip 1.264 um wide, so all carry the same edge",
               "* capacitance and the weights keep their ratios across the cap corners.",
