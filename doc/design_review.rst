@@ -156,7 +156,10 @@ Where that run belongs to a part not built yet, the part is named and stands in 
        ss_cold.
      - Telescopic first stages (74 to 77 dB open-loop gain on the high-gain driver, 69 to 72 dB on the
        unity driver). The distortion bench runs both drivers on one 50 ohm source with a coherent tone near
-       Nyquist, and the project's unity_thd row holds the unity path at -56 dBc or lower.
+       Nyquist, and the project's unity_thd row holds the unity path at -56 dBc or lower. At ss_cold the
+       arrays' input gates added the distortion that remained (-54.3 dBc against -65.9 dBc at the driver's
+       output), so both devices of every input gate are twice as wide, and a linear input resistor of about
+       1 kohm a side keeps the drivers isolated from the arrays (unity_thd, attempt 1).
      - distortion bench, unity_thd row at every corner; channel bench, level rows
    * - R3-5
      - serious
@@ -173,16 +176,20 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - The cause is numerical. The latch regenerates with a time constant near 0.1 ns after about 1.2 ns
        of slow integration, and its nodes hold about 1 fC, below the charge tolerance, so a step of 0.3 ns
        can land on the other latch state. A stronger tail decides sooner but raises the noise by a quarter
-       and shows hysteresis, so the channel and settle decks stay at 1e-4.
-     - channel bench words at 1e-3 and 1e-4, trapezoidal and Gear, at tt (doc/failures.md)
+       and shows hysteresis. At 1e-3 with a charge tolerance of 1e-15 the trapezoidal method still changed
+       one word at ss_cold, and Gear kept the words but saved no time, so the channel and settle decks stay
+       at 1e-4.
+     - channel bench words at 1e-3 and 1e-4, trapezoidal and Gear, at tt and ss_cold (doc/failures.md)
    * - R3-7
      - serious
      - Every operating point of a paths sample converged only by source stepping, 100 to 190 CPU-s a
        sample, and .ci/run used 283 CPU-minutes.
      - The sampler's switch controls start at their tracking levels, and the first operating point of a run
-       starts every later one, which took a paths sample on the first-cut drivers from 224 to 6 CPU-s. The
-       telescopic drivers need gmin or source stepping again at ff_cold, and the channel and settle decks
-       take 14 to 16 minutes a corner, so the CI run took 238 CPU-minutes.
+       starts every later one, which took a paths sample on the first-cut drivers from 224 to 6 CPU-s. With
+       the telescopic drivers every inner node of both drivers starts from that operating point, so at
+       ff_cold a paths sample takes about 18 CPU-s instead of 175 and the loop bench 170 instead of 1432.
+       The channel and settle decks still take 14 to 22 minutes a corner at a relative tolerance of 1e-4
+       (R3-6).
      - .ci/run prints its CPU time; the overrun stands in signoff/pending as ci_time
    * - R3-8
      - minor

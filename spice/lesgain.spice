@@ -12,7 +12,7 @@ xbias IBIAS VMID VBN VBT VCLN VCLP AVDD AVSS lesgain_bias
 xdrive_h INP INN OUTHP OUTHN VMID VBN VBT VCLN VCLP AVDD AVSS lesgain_driver_hg
 xdrive_u INP INN OUTUP OUTUN VMID VBN VBT AVDD AVSS lesgain_driver_unity
 
-* summing and output routing to the arrays
+* routing from the drivers to the arrays, which is not drawn
 cwire_hp OUTHP AVSS 30f
 cwire_hn OUTHN AVSS 30f
 cwire_up OUTUP AVSS 30f
