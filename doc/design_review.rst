@@ -55,7 +55,9 @@ Where that run belongs to a part not built yet, the part is named and stands in 
        0.43 ns (0.59 ns at ss_hot) over the unity path.
      - A MIM capacitor near Cf/6 across each feedback string cancels the lead.
      - paths bench, delay_skew row at every corner on the extracted drivers, where the capacitor is sized
-       with the strings' wiring (Design failures, Group-delay lead of the extracted high-gain path)
+       with the strings' wiring (Design failures, Group-delay lead of the extracted high-gain path);
+       at the crossings with the passives low at 105 C the lead returns (0.50 and 0.52 ns without
+       mismatch, doc/crossings.md), listed as crossing_delay_skew
    * - DR-7
      - serious
      - With a fixed IBIAS, gm falls at 105 C and beta*GBW reaches about 16 MHz at ss_hot, too slow to
@@ -148,7 +150,7 @@ Where that run belongs to a part not built yet, the part is named and stands in 
        the first stage's slow return made the ramp's error 2 to 4 times larger (hg_settling, attempt 2). The
        clamp stays on the summing nodes, with its replica taps moved from 8/34 to 10/34 of AVDD so that it
        lets go earlier. The ramp's error at ss_hot fell from 81.7 to 39.7 mV (settle bench, schematic,
-       hg_settling, attempt 3).
+       hg_settling, attempt 3), and is 42.6 mV on the extracted drivers (CI run of commit 386334a).
      - settle bench, hg_settling row (listed as open with its figure)
    * - R3-4
      - serious
@@ -188,8 +190,8 @@ Where that run belongs to a part not built yet, the part is named and stands in 
        starts every later one, which took a paths sample on the first-cut drivers from 224 to 6 CPU-s. With
        the telescopic drivers every inner node of both drivers starts from that operating point, so at
        ff_cold a paths sample takes about 18 CPU-s instead of 175 and the loop bench 170 instead of 1432.
-       The channel and settle decks still take 14 to 22 minutes a corner at a relative tolerance of 1e-4
-       (R3-6).
+       The channel and settle decks still take 14 to 17 minutes a corner at a relative tolerance of 1e-4
+       (R3-6), so the CI run of commit 386334a took 172.5 CPU-minutes.
      - .ci/run prints its CPU time; the overrun stands in signoff/pending as ci_time
    * - R3-8
      - minor

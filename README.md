@@ -14,53 +14,30 @@ The channel is spice/lesgain.spice. Every analog block is a hand-written transis
 
 ## Results
 
-The figures of the first table come from the CI run of commit a60e2cc (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). They were simulated on the schematic netlists with junction areas and estimated wire loads. Since then signoff/lesgain.toml simulates the bias and both drivers from their extraction, and the figures measured that way so far are listed under Extracted drivers below. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
+All figures come from the CI run of commit 386334a (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). The bias and both drivers are simulated from their extracted layout (merged as described under Layout), and the sampler, arrays, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| levels_typical | <= 1.5 LSB | 0.25 LSB | tt | met |
+| levels_typical | <= 1.5 LSB | 0.19 LSB | tt | met |
 | levels | <= 3 LSB | 1.00 LSB | ff_cold | met |
-| power | <= 6 mW | 3.21 mW | tt | met |
-| gain_ratio | <= 1.5 % | 0.36 % | ss_hot sample 13 | met |
-| delay_skew | <= 0.5 ns | 0.41 ns | ss_cold sample 6 | met on the schematic |
-| hg_settling | <= 3.1 mV | 81.7 mV | ss_hot | open |
-| stability_hg | >= 60 deg | 60.8 deg | ss_cold | met |
-| stability_unity | >= 60 deg | 91.3 deg | ss_hot | met |
-| stability_cm | >= 45 deg | 56.3 deg | ff_cold | met |
-| startup | <= 5 us | 2.89 us | ss_cold | met |
-| psrr (stretch) | >= 40 dB | 67.6 dB | ss_hot sample 3 | met |
-| unity_thd (own row) | <= -56 dBc | -54.3 dBc | ss_cold | open |
+| power | <= 6 mW | 3.13 mW | tt | met |
+| gain_ratio | <= 1.5 % | 0.28 % | ff_cold sample 6 | met |
+| delay_skew | <= 0.5 ns | 0.40 ns | ss_hot sample 13 | met |
+| hg_settling | <= 3.1 mV | 42.6 mV | ss_hot | open |
+| stability_hg | >= 60 deg | 62.1 deg | ff_cold | met |
+| stability_unity | >= 60 deg | 89.7 deg | ss_hot | met |
+| stability_cm | >= 45 deg | 46.1 deg | ff_cold | met |
+| startup | <= 5 us | 1.52 us | ss_cold | met |
+| psrr (stretch) | >= 40 dB | 68.1 dB | ss_cold sample 12 | met |
+| unity_thd (own row) | <= -56 dBc | -61.5 dBc | ss_cold | met |
 | edr_gain, sub_adc_sndr, model_agreement | | | | model not built |
 | logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | | | | not built |
 
-The full-scale samples of the settle bench convert within 1 LSB of their ideal codes after high-gain overload (fullscale_error_lsb 0 at three corners, 1 at ff_cold). On the first-cut drivers the miss in hg_settling came from the ramp out of overload, which leaves the clamp about 22 ns before the sample (doc/failures.md). At ss_cold the arrays' tracking switches add distortion that the drivers do not have (-54.3 dBc at the unity array against -65.9 dBc at the unity driver's output). The full list of open items, with their figures, is signoff/pending.
+The miss in hg_settling comes from the 5 V/us ramp out of full-scale overload (9.7 mV at tt, 42.6 mV at ss_hot, 16.0 mV at ss_cold and 1.9 mV at ff_cold). The steps out of overload settle within 0.09 mV at every corner, and the full-scale samples after high-gain overload convert within 1 LSB of their ideal codes (0 at three corners, 1 at ff_cold). The ramp leaves the clamp too late for the loop to build its lag, and three attempts are recorded in doc/attempts/. The high-gain loop's worst margin is at the clamped points with the array on. The linear crossover of the high-gain loop is 13 MHz at ss_hot, 17 MHz at tt and ss_cold and 21 MHz at ff_cold (loop bench), below the 20 MHz of the plan, because the loop is compensated for its clamped case.
 
-### Extracted drivers
+At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps. The driver bench gives 0.32 mV rms at tt and 0.35 mV rms at ss_hot at the high-gain array, an estimate from .noise on the extracted drivers (commit 9180b46).
 
-From single runs of `signoff sim signoff/lesgain.toml` on the drawn bias and drivers of this branch (merged extraction, see Layout). The paths bench ran 20 fixed-seed samples at each corner. The settle run preceded the last change of the high-gain lead capacitor (7.7 um then, 7.3 um now).
-
-| Row | Limit | Figure | Bench and corner | Status |
-|---|---|---|---|---|
-| stability_hg | >= 60 deg | 51.1 deg | loop, tt | open |
-| stability_hg | >= 60 deg | 56.8 deg | loop, ss_hot | open |
-| stability_hg | >= 60 deg | 60.7 deg | loop, ss_cold | met |
-| stability_hg | >= 60 deg | 50.7 deg | loop, ff_cold | open |
-| stability_unity | >= 60 deg | 89.5 deg | loop, tt | met |
-| stability_unity | >= 60 deg | 89.2 deg | loop, ss_hot | met |
-| stability_unity | >= 60 deg | 92.6 deg | loop, ss_cold | met |
-| stability_unity | >= 60 deg | 89.8 deg | loop, ff_cold | met |
-| stability_cm | >= 45 deg | 49.0 deg | loop, tt | met |
-| stability_cm | >= 45 deg | 52.8 deg | loop, ss_hot | met |
-| stability_cm | >= 45 deg | 49.1 deg | loop, ss_cold | met |
-| stability_cm | >= 45 deg | 44.2 deg | loop, ff_cold | open |
-| delay_skew | <= 0.5 ns | 0.21 ns | paths, tt, sample 13 | met |
-| delay_skew | <= 0.5 ns | 0.53 ns | paths, ss_cold, sample 2 | open (1 of 20 samples) |
-| delay_skew | <= 0.5 ns | 0.41 ns | paths, ss_hot, sample 13 | met |
-| gain_ratio | <= 1.5 % | 0.27 % | paths, tt, sample 6 | met |
-| psrr (stretch) | >= 40 dB | 69.2 dB | paths, tt, sample 18 | met |
-| hg_settling | <= 3.1 mV | 37.6 mV | settle, tt | open |
-
-The high-gain loop's worst margin is with the array on and the clamp conducting at -0.8 V, and with the array off the same point gives 64.6 degrees at tt. The paths bench was not run at ff_cold, nor the settle bench beyond tt, nor the channel, distortion and startup benches at any corner, on the extracted cells.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md). Every block works there, but without mismatch the delay skew reaches 0.50 ns at ff, 105 C, 1.62 V and 0.52 ns at ss, 105 C, 1.62 V with the passives low, which is listed as open. The full list of open items, with their figures, is signoff/pending.
 
 ### The eight held levels at typical
 
@@ -68,12 +45,12 @@ From the channel bench of the same run at tt. Levels are placed at code centres 
 
 | x at the pins (LSB) | WORD | GAIN | ideal WORD | error (LSB) |
 |---|---|---|---|---|
-| +38.48 | +150 | 1 | +150 | 0.00 |
-| -43.48 | -170 | 1 | -171 | +0.25 |
+| +38.48 | +150 | 1 | +150 | +0.06 |
+| -43.48 | -171 | 1 | -171 | +0.06 |
 | +49.47 | +196 | 0 | +196 | 0.00 |
 | -54.47 | -220 | 0 | -220 | 0.00 |
-| +43.48 | +169 | 1 | +170 | -0.25 |
-| -38.48 | -151 | 1 | -151 | 0.00 |
+| +43.48 | +169 | 1 | +170 | -0.19 |
+| -38.48 | -151 | 1 | -151 | +0.06 |
 | +54.47 | +216 | 0 | +216 | 0.00 |
 | -49.47 | -200 | 0 | -200 | 0.00 |
 
@@ -116,9 +93,9 @@ lesgain_bias, lesgain_driver_unity and lesgain_driver_hg are drawn by layout/les
 |---|---|---|
 | lesgain_bias | 16,962 um2 | 926 fF |
 | lesgain_driver_unity | 69,481 um2 | 2,357 fF |
-| lesgain_driver_hg | 124,787 um2 | 3,430 fF |
+| lesgain_driver_hg | 124,787 um2 | 3,429 fF |
 
-Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias, and the closed-loop DC gain of each driver.
+Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias (50.17 % at tt), and the closed-loop DC gain of each driver (3.914 and 0.9995 at tt). The areas, wiring capacitances and these figures come from the same CI run, in which all three configurations end in SIGNOFF PASS and catch their planted faults.
 
 The channel's benches simulate these cells from Magic's extraction, in which every finger and strip is a device of its own (417 transistors in the high-gain driver). `make extracted` takes that netlist from `signoff extract` and merges each set of parallel fingers or strips into one device with m and mult, because the kit scales the mismatch draw by mult. The merged netlists (build/merged/, never committed) hold the schematic's 28 transistors a driver and all of the wiring capacitance, and signoff/lesgain.toml names them as each cell's extracted netlist, which signoff matches against the schematic.
 
@@ -147,24 +124,14 @@ Wall time of each run in the CI run above (8 cores shared by all runs):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| channel | 876 s | 816 s | 846 s | 877 s |
-| settle | 912 s | 844 s | 886 s | 961 s |
-| loop | 232 s | 199 s | 165 s | 1432 s |
-| startup | 88 s | 80 s | 80 s | 77 s |
-| distortion | 113 s | 110 s | 114 s | 99 s |
-| paths, 20 samples in all | 370 s | 432 s | 545 s | 3525 s |
+| channel | 880 s | 827 s | 886 s | 941 s |
+| settle | 985 s | 916 s | 964 s | 1039 s |
+| loop | 154 s | 142 s | 166 s | 132 s |
+| startup | 82 s | 83 s | 77 s | 75 s |
+| distortion | 108 s | 116 s | 112 s | 109 s |
+| paths, 20 samples in all | 311 s | 357 s | 387 s | 337 s |
 
-Runs on the merged extraction, with other work sharing the machine, took the following wall times (one core, each sample after the other):
-
-| Bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| loop | 161 s | 282 s | 197 s | 895 s |
-| paths, 20 samples | 345 s | 374 s | 532 s | |
-| settle | 1313 s | | | |
-
-Magic's netlists with every finger a device of their own had kept the loop bench at tt running past 30 minutes.
-
-The whole of .ci/run took 43 minutes 37 seconds and 238 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. The channel and settle decks run at a relative tolerance of 1e-4 (doc/failures.md), and at ff_cold every operating point of the telescopic drivers in the loop and paths benches still needs gmin or source stepping.
+The three drawn cells' configurations took 3 to 21 s of simulation each besides DRC, LVS and extraction. The whole of .ci/run took 28 minutes 3 seconds and 172.5 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. The channel and settle decks run at a relative tolerance of 1e-4, which one comparator decision needs (doc/failures.md), and their eight runs account for about 124 of those minutes.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The corners of the channel's configuration pair slow transistors with high passives and fast transistors with low ones, each at one end of the temperature range. The crossings below take the combinations that those corners leave out. Each block's shortest bench was run once at each of them with `make crossings`, outside CI, on the schematic netlists at commit 4609dfa, without mismatch. Every run finished and printed its figures. The drivers' overload bench (benches/driver.sp) was not run at the crossings, because its dc sweep through the clamp takes more than 30 minutes at one corner, so the paths bench stands for the drivers.
+The corners of the channel's configuration pair slow transistors with high passives and fast transistors with low ones, each at one end of the temperature range. The crossings below take the combinations that those corners leave out. Each block's shortest bench was run once at each of them with `make crossings`, outside CI, without mismatch, on the extracted bias and drivers and the schematic netlists of the other blocks, at commit 9180b46. Every run finished and printed its figures. The drivers' overload bench (benches/driver.sp) was not run at the crossings, because its dc sweep through the clamp takes more than 30 minutes at one corner, so the paths bench stands for the drivers.
 
 | Crossing | Process | AVDD | DVDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -19,20 +19,21 @@ The corners are defined in crossings/corners.toml, and the runs leave their logs
 | Comparator hysteresis (mV) | 0.12 | 0.11 | 0.12 | 0.11 |
 | Comparator noise estimate (mV rms) | 0.21 | 0.43 | 0.37 | 0.26 |
 | Comparator decision for 0.3 mV, rising and falling (ns) | 3.62, 3.76 | 2.43, 2.54 | 3.12, 3.27 | 1.52, 1.57 |
-| Array settling 17 ns after the MSB step (mV) | -0.013 | -0.003 | -0.003 | -0.003 |
-| Held array's drift over a conversion (LSB) | -0.007 | 0.003 | 0.012 | 0.023 |
+| Array settling 17 ns after the MSB step (mV) | -0.014 | -0.003 | -0.003 | -0.003 |
+| Held array's drift over a conversion (LSB) | -0.021 | 0.005 | 0.007 | -0.002 |
 | Top-plate switch (ohm) | 1897 | 898 | 1423 | 304 |
-| MSB input gate, worst over the input range (ohm) | 2367 | 941 | 1427 | 543 |
-| Sampler tracking error (mV) | 0.006 | 0.014 | 0.009 | 0.004 |
+| MSB input path with its input resistor, worst over the input range (ohm) | 3502 | 2281 | 2541 | 2477 |
+| Sampler tracking error (mV) | 0.008 | 0.028 | 0.011 | 0.006 |
 | Level shifter, DVDD to AVDD, rise and fall (ns) | 0.20, 0.83 | 0.13, 0.52 | 0.14, 0.67 | 0.13, 0.37 |
 | Level shifter, AVDD to DVDD, rise and fall (ns) | 0.20, 0.86 | 0.13, 0.52 | 0.15, 0.53 | 0.11, 0.54 |
 | Level shifter idle current (nA) | 0.01 | 164 | 6.5 | 0.13 |
-| Gain ratio error (%) | 0.13 | 0.37 | 0.13 | 0.13 |
-| Delay skew without mismatch (ns) | 0.19 | 0.31 | 0.30 | 0.26 |
-| Start-up to 1 % (us) | 2.89 | 0.84 | 1.01 | 1.36 |
+| Gain ratio error (%) | 0.11 | 0.30 | 0.10 | 0.12 |
+| Delay skew without mismatch (ns) | 0.14 | **0.50** | **0.52** | 0.25 |
+| Supply rejection at 1 MHz (dB) | 82.4 | 76.5 | 76.5 | 79.6 |
+| Start-up to 1 % (us) | 1.52 | 0.79 | 0.96 | 1.26 |
 
-The paths bench also prints a supply rejection of 167 to 203 dB here, which only says that the two halves of each driver are identical without mismatch.
+Every block works at every crossing. The gain ratio stays within 1.5 % and the start-up within 5 us. The delay skew does not hold: with the passives low and the junctions hot, the two paths' group delays at 1 MHz differ by 0.50 ns at ff_hot_low and 0.52 ns at ss_passives_low without mismatch, against a limit of 0.5 ns with mismatch. At the four corners of the configuration the worst of 20 mismatch samples is 0.40 ns (ss_hot). The sign of the skew follows the passives corner: the high-gain path leads by 0.50 and 0.52 ns with the passives low and lags by 0.14 and 0.25 ns with them high (group delays of 12.2 to 13.4 ns). Two more runs of the paths bench without mismatch, at ss, 105 C and 1.62 V with the resistor and capacitor corners crossed (from a copy of crossings/corners.toml with those two corners, not committed), separate the two: the high-gain path leads by 0.53 ns with the resistors low and the capacitors high, and by 0.25 ns with the resistors high and the capacitors low, against 0.18 ns with both high (ss_hot). The skew therefore follows the resistor corner and hardly the capacitor corner. One reading, not yet tested, is that a lead that does not scale with the resistors is cancelled only in part by a lag that does, such as the strings' resistance against the fixed wiring and gate capacitance of the summing nodes. This case stands in signoff/pending as crossing_delay_skew. It has not been mended yet.
 
-Every block works at every crossing, and every figure that a row of the specification holds stays inside its limit: the gain ratio within 1.5 %, the delay skew within 0.5 ns and the start-up within 5 us. The systematic delay skew at ff_hot_low and ss_passives_low (0.31 and 0.30 ns) is above the 0.2 ns that the four corners keep. The paths bench was therefore run again at ff_hot_low with the 20 mismatch samples of the delay_skew row: the worst sample gives 0.467 ns (limit 0.5 ns), the gain ratio error is at most 0.56 % and the supply rejection at least 67.9 dB, so the rows hold there with a margin of 0.03 ns on the skew. The held array drifts by at most 0.023 LSB over a conversion, at ff_passives_high, and by 0.003 LSB at ff_hot_low.
+## Earlier run
 
-The first run at ff_hot_low printed a comparator falling delay of -68.8 ns. The comparator's output latch had powered up high at that crossing, and the bench's measure took that first edge. The edges are now searched after the first decision, and the comparator bench at ff_hot_low gives the delays in the table (run at the next commit). No block needed a change for the crossings, so no row was added.
+The same crossings ran first at commit 4609dfa, on the schematic drivers, the first-cut array input gates and the old clamp taps. There every block worked as well, and the delay skew without mismatch was 0.19, 0.31, 0.30 and 0.26 ns. A mismatch run of the paths bench at ff_hot_low then gave 0.467 ns in the worst of 20 samples. That run also printed a comparator falling delay of -68.8 ns at ff_hot_low, because the comparator's output latch had powered up high and the bench's measure took that first edge. The edges are now searched after the first decision.

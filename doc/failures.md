@@ -119,7 +119,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 ## High-gain loop margin lost on the extracted drivers
 - Symptom: the loop bench at tt gave 45.6 degrees for the high-gain loop and 42.7 degrees for the common-mode loop on the extracted drivers, against 60.2 and 56.7 degrees on the schematic (Cc of 19 um, both with the telescopic first stages). With no input the high-gain margin fell from 85.1 to 77.3 degrees.
 - Cause: found by removing groups of wiring capacitance from the extracted high-gain driver, with the other cells on their schematics (loop bench at tt, at 0 and +0.8 V). No single node carries the loss of the clamped loop at +0.8 V, which came back by 4.5 degrees without the summing nodes' wiring, 3.3 without that of the cascode sources and the tail, 2.9 without the first-stage outputs', 1.7 without the strings' and 1.3 without the outputs'. With no input the strings' wiring alone took 6 degrees. The common-mode loss at no input came back in full without the wiring of CMFB and CMR, whose node sets a pole near the common-mode crossover, and at +0.8 V largely without that of the tail, which with both clamps conducting can close a common-mode path through the input pair.
-- Fix: partly. The CMR diode has its own diffusion, so no CMR gate bar runs along the load units, and the AVDD columns of the load units join on a rail under the diffusion (CMFB wiring from 98 to 88 fF). The X1 and X2 pull-downs sit beside the cascodes (from 42 and 49 fF to 25 and 24 fF), and the trunks of the feedback, summing and output nets each have an empty column on either side (SN to OUTIP from 15 to 8.5 fF, D1 to D2 from 18 to 11 fF). The loop bench on the extracted drivers now gives 51.1 degrees for the high-gain loop and 49.0 degrees for the common-mode loop at tt, 56.8 and 52.8 degrees at ss_hot, and 50.7 and 44.2 degrees at ff_cold, the high-gain figures at -0.8 V with the array on (64.6 degrees with it off at tt). The common-mode row misses at ff_cold, at +0.5 V with the array off. The high-gain row stays an open item (extracted_drivers). Cc of 21 um instead of 20 um (21.4 um in the unity driver) gained 3.3 degrees at full scale and tt, but lowered the linear crossover by 8 %, which the settling of the high-gain path cannot spare, so it was not taken.
+- Fix: partly. The CMR diode has its own diffusion, so no CMR gate bar runs along the load units, and the AVDD columns of the load units join on a rail under the diffusion (CMFB wiring from 98 to 88 fF). The X1 and X2 pull-downs sit beside the cascodes (from 42 and 49 fF to 25 and 24 fF), and the trunks of the feedback, summing and output nets each have an empty column on either side (SN to OUTIP from 15 to 8.5 fF, D1 to D2 from 18 to 11 fF). The loop bench on the extracted drivers now gives 51.1 degrees for the high-gain loop and 49.0 degrees for the common-mode loop at tt, 56.8 and 52.8 degrees at ss_hot, and 50.7 and 44.2 degrees at ff_cold, the high-gain figures at -0.8 V with the array on (64.6 degrees with it off at tt). The common-mode row misses at ff_cold, at +0.5 V with the array off. The rest of the high-gain margin came back later through the arrays' input resistors (see High-gain loop margin lost to the wider input gates), and with the clamp taps at 10/34 the common-mode loop gives 46.1 degrees at ff_cold. Cc of 21 um instead of 20 um (21.4 um in the unity driver) gained 3.3 degrees at full scale and tt, but lowered the linear crossover by 8 %, which the settling of the high-gain path cannot spare, so it was not taken.
 
 ## Loop bench too slow on the extracted drivers
 - Symptom: the loop bench at tt ran past 30 minutes on the extracted drivers.
@@ -145,6 +145,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: with the input gates doubled, the clamped high-gain loop with the arrays on fell from 64.0 to 61.4 degrees at tt and to 58.9 degrees at ff_cold (loop bench, schematic).
 - Cause: the gates' resistance in series with the 2 pF array places a zero two to three times above the clamped loop's crossover (150 to 230 MHz), and the loop relied on its phase lead. Nearly halving the resistance moved the zero up and took much of that lead.
 - Fix: one res_high_po of about 130 ohm between each array input and its gates. It is linear, so it gives the isolation back without the distortion. The high-gain margin with the arrays on is 66.4 degrees at tt and 65.3 degrees at ff_cold (loop bench, commit 2173997, schematic).
+- Later, on the extracted drivers with the clamp taps at 10/34, the clamped loop with the arrays on kept 53.1 degrees at tt and 52.1 degrees at ff_cold against 65.0 and 63.5 degrees with them off. The input resistor was raised in steps (loop bench at tt, extracted): 130 ohm gave 53.1 degrees, 240 ohm 55.2, 410 ohm 57.8, 750 ohm 61.3 and 980 ohm 62.6 (strips of 5.73 um by 1, 3, 6, 12 and 16 um, values at tt), so each side now has the 16 um strip. The CI run of commit 386334a gives 62.6, 68.5, 65.2 and 62.1 degrees at tt, ss_hot, ss_cold and ff_cold, the unity path's distortion -61.5 dBc at ss_cold, and the MSB input path 3.5 kohm at ss_cold (sampler bench).
 
 ## Loop probe of the wrong sign at ff_cold
 - Symptom: with the input resistors added, the loop bench at ff_cold gave no figure. The unloaded high-gain copy at +0.8 V read a loop gain of -8.9e4 at 10 Hz, although that copy holds no array and gave 74.7 degrees before.
