@@ -33,9 +33,9 @@ All figures come from the CI run of commit 386334a (`bash .ci/run` on a clean cl
 | edr_gain, sub_adc_sndr, model_agreement | | | | model not built |
 | logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | | | | not built |
 
-The miss in hg_settling comes from the 5 V/us ramp out of full-scale overload (9.7 mV at tt, 42.6 mV at ss_hot, 16.0 mV at ss_cold and 1.9 mV at ff_cold). The steps out of overload settle within 0.09 mV at every corner, and the full-scale samples after high-gain overload convert within 1 LSB of their ideal codes (0 at three corners, 1 at ff_cold). The ramp leaves the clamp too late for the loop to build its lag, and three attempts are recorded in doc/attempts/. The high-gain loop's worst margin is at the clamped points with the array on. The linear crossover of the high-gain loop is 13 MHz at ss_hot, 17 MHz at tt and ss_cold and 21 MHz at ff_cold (loop bench), below the 20 MHz of the plan, because the loop is compensated for its clamped case.
+The miss in hg_settling comes from the 5 V/us ramp out of full-scale overload (9.7 mV at tt, 42.6 mV at ss_hot, 16.0 mV at ss_cold and 1.9 mV at ff_cold). The steps out of overload settle within 0.09 mV at every corner, and the full-scale samples after high-gain overload convert within 1 LSB of their ideal codes (0 at three corners, 1 at ff_cold). The ramp leaves the clamp too late for the loop to build its lag, and three attempts are recorded in doc/attempts/. The high-gain loop's worst margin is at the clamped points with the array on. The linear crossover of the high-gain loop is 13 MHz at ss_hot, 17 MHz at tt and ss_cold and 21 MHz at ff_cold (loop bench), so below the 20 MHz of the plan except at ff_cold, because the loop is compensated for its clamped case.
 
-At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps. The driver bench gives 0.32 mV rms at tt and 0.35 mV rms at ss_hot at the high-gain array, an estimate from .noise on the extracted drivers (commit 9180b46).
+At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps. The driver bench gives 0.32 mV rms at tt and 0.35 mV rms at ss_hot at the high-gain array, an estimate from .noise on the extracted drivers (commit 9180b46, in runs stopped after their noise analysis, because the bench's dc sweep through the clamp takes more than 30 minutes).
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md). Every block works there, but without mismatch the delay skew reaches 0.50 ns at ff, 105 C, 1.62 V and 0.52 ns at ss, 105 C, 1.62 V with the passives low, which is listed as open. The full list of open items, with their figures, is signoff/pending.
 
