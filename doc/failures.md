@@ -145,7 +145,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: with the input gates doubled, the clamped high-gain loop with the arrays on fell from 64.0 to 61.4 degrees at tt and to 58.9 degrees at ff_cold (loop bench, schematic).
 - Cause: the gates' resistance in series with the 2 pF array places a zero two to three times above the clamped loop's crossover (150 to 230 MHz), and the loop relied on its phase lead. Nearly halving the resistance moved the zero up and took much of that lead.
 - Fix: one res_high_po of about 130 ohm between each array input and its gates. It is linear, so it gives the isolation back without the distortion. The high-gain margin with the arrays on is 66.4 degrees at tt and 65.3 degrees at ff_cold (loop bench, commit 2173997, schematic).
-- Later, on the extracted drivers with the clamp taps at 10/34, the clamped loop with the arrays on kept 53.1 degrees at tt and 52.1 degrees at ff_cold against 65.0 and 63.5 degrees with them off. The input resistor was raised in steps (loop bench at tt, extracted): 130 ohm gave 53.1 degrees, 240 ohm 55.2, 410 ohm 57.8, 750 ohm 61.3 and 980 ohm 62.6 (strips of 5.73 um by 1, 3, 6, 12 and 16 um, values at tt), so each side now has the 16 um strip. The CI run of commit 386334a gives 62.6, 68.5, 65.2 and 62.1 degrees at tt, ss_hot, ss_cold and ff_cold, the unity path's distortion -61.5 dBc at ss_cold, and the MSB input path 3.5 kohm at ss_cold (sampler bench).
+- Later, on the extracted drivers with the clamp taps at 10/34, the clamped loop with the arrays on kept 53.1 degrees at tt and 52.1 degrees at ff_cold against 65.0 and 63.5 degrees with them off. The input resistor was raised in steps (loop bench at tt, extracted): 130 ohm gave 53.1 degrees, 240 ohm 55.2, 410 ohm 57.8, 750 ohm 61.3 and 980 ohm 62.6 (strips of 5.73 um by 1, 3, 6, 12 and 16 um, values at tt), so each side now has the 16 um strip. The CI run of commit 386334a gives 62.6, 68.5, 65.2 and 62.1 degrees at tt, ss_hot, ss_cold and ff_cold and the unity path's distortion -61.5 dBc at ss_cold, and the sampler bench at commit 9180b46 gives 3.5 kohm for the MSB input path at ss_cold.
 
 ## Loop probe of the wrong sign at ff_cold
 - Symptom: with the input resistors added, the loop bench at ff_cold gave no figure. The unloaded high-gain copy at +0.8 V read a loop gain of -8.9e4 at 10 Hz, although that copy holds no array and gave 74.7 degrees before.
