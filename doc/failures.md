@@ -166,3 +166,13 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: the loop bench at ss_cold gave 77.9 degrees for the high-gain loop, taken at 0.5 V. At 0.8 V the crossing read 433.9 degrees, the loop gain was 33 dB at 10 Hz against 73 dB with the old taps, and its phase rose by up to 258 degrees before the crossing instead of falling.
 - Cause: the output held 0.67 V below VMID at 1.62 V and -40 C, where the driver has lost most of its gain. The bench reports the smallest of 180 degrees plus the unwrapped phase at each crossing, so a crossing whose phase has gained a turn drops out.
 - Fix: the taps at 10/34, where that point gives 57 dB and 70.8 degrees with an ordinary phase curve. The loop bench's script now fails a crossing whose phase lies above its low-frequency value, in place of reading it as a large margin.
+
+## Comparator delay read from the power-up state
+- Symptom: the comparator bench printed a falling decision delay of -68.8 ns at ff, 105 C and 1.62 V (make crossings at commit 4609dfa).
+- Cause: the output latch powered up high at that crossing, and the measure took its first falling edge, before the decision it was meant to time.
+- Fix: both delay edges are searched after 50 ns, past the first decision, which gives 2.43 and 2.54 ns there.
+
+## Delay skew with the passives low at 105 C
+- Symptom: without mismatch the paths bench gives 0.50 ns at ff, 105 C, 1.62 V and 0.52 ns at ss, 105 C, 1.62 V, both with resistors and capacitors low, on the extracted drivers (make crossings at commit 9180b46), against 0.5 ns with mismatch. The high-gain path leads there.
+- Cause: not found yet. Crossed corners at ss, 105 C give a lead of 0.53 ns with the resistors low and the capacitors high and 0.25 ns with the resistors high and the capacitors low, so the skew follows the resistor corner.
+- Fix: none yet (signoff/pending, crossing_delay_skew).
