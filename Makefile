@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic netlists setup layout extracted layout-images test pytest signoff pending crossings clean
+.PHONY: all channel logic model netlists setup layout extracted layout-images test pytest signoff pending crossings clean
 
 all: channel
 
@@ -34,6 +34,17 @@ $(LOGIC_VVP): $(LOGIC_SOURCES)
 	@echo "== logic for d_cosim"
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s lesgain_cosim -o $@ $(LOGIC_SOURCES)
+
+# the real-number model of the analog side around the logic, with its stimulus runner
+MODEL_VVP := build/model/lesgain_model_run.vvp
+MODEL_SOURCES := model/lesgain_noise.sv model/lesgain_pins_model.sv model/lesgain_driver_model.sv \
+	model/lesgain_array_model.sv model/lesgain_comparator_model.sv model/lesgain_model.sv rtl/lesgain_logic.sv
+
+model: $(MODEL_VVP)
+
+$(MODEL_VVP): $(MODEL_SOURCES) model/lesgain_model_run.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array -s lesgain_model_run -o $@ $^
 
 netlists:
 	python3 tools/cdac_netlist.py
