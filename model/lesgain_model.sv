@@ -17,8 +17,7 @@ module lesgain_model #(
 );
 
     // pins
-    real source_ohm = 50.0, input_ohm = 977.0, hg_input_ohm = 1954.0;
-    real clamp_share = 0.0, knee = 1.0;
+    real source_ohm = 50.0, input_ohm = 977.0, clamp_siemens = 0.0, knee = 1.0;
 
     // drivers, differential volts out per volt in
     real unity_gain = -1.0, unity_offset = 0.0, unity_cubic = 0.0;
@@ -49,42 +48,39 @@ module lesgain_model #(
             while (!$feof(file)) begin
                 count = $fscanf(file, "%s %f\n", name, value);
                 if (count != 2) $fatal(1, "model: unreadable line in %s", path);
-                case (name)
-                    "source_ohm":          source_ohm = value;
-                    "input_ohm":           input_ohm = value;
-                    "hg_input_ohm":        hg_input_ohm = value;
-                    "clamp_share":         clamp_share = value;
-                    "knee":                knee = value;
-                    "unity_gain":          unity_gain = value;
-                    "unity_offset":        unity_offset = value;
-                    "unity_cubic":         unity_cubic = value;
-                    "unity_bandwidth_hz":  unity_bandwidth_hz = value;
-                    "unity_delay_ns":      unity_delay_ns = value;
-                    "unity_noise":         unity_noise = value;
-                    "hg_gain":             hg_gain = value;
-                    "hg_offset":           hg_offset = value;
-                    "hg_cubic":            hg_cubic = value;
-                    "hg_clamp":            hg_clamp = value;
-                    "hg_bandwidth_hz":     hg_bandwidth_hz = value;
-                    "hg_delay_ns":         hg_delay_ns = value;
-                    "hg_noise":            hg_noise = value;
-                    "vref":                vref = value;
-                    "aperture_ns":         aperture_ns = value;
-                    "weight0":             weight0 = value;
-                    "weight1":             weight1 = value;
-                    "weight2":             weight2 = value;
-                    "weight3":             weight3 = value;
-                    "weight4":             weight4 = value;
-                    "weight5":             weight5 = value;
-                    "weight6":             weight6 = value;
-                    "weight7":             weight7 = value;
-                    "sampled":             sampled = value;
-                    "total":               total = value;
-                    "comparator_offset":   comparator_offset = value;
-                    "comparator_noise":    comparator_noise = value;
-                    "comparator_delay_ns": comparator_delay_ns = value;
-                    default: $fatal(1, "model: unknown parameter %s in %s", name, path);
-                endcase
+                if (name == "source_ohm") source_ohm = value;
+                else if (name == "input_ohm") input_ohm = value;
+                else if (name == "clamp_siemens") clamp_siemens = value;
+                else if (name == "knee") knee = value;
+                else if (name == "unity_gain") unity_gain = value;
+                else if (name == "unity_offset") unity_offset = value;
+                else if (name == "unity_cubic") unity_cubic = value;
+                else if (name == "unity_bandwidth_hz") unity_bandwidth_hz = value;
+                else if (name == "unity_delay_ns") unity_delay_ns = value;
+                else if (name == "unity_noise") unity_noise = value;
+                else if (name == "hg_gain") hg_gain = value;
+                else if (name == "hg_offset") hg_offset = value;
+                else if (name == "hg_cubic") hg_cubic = value;
+                else if (name == "hg_clamp") hg_clamp = value;
+                else if (name == "hg_bandwidth_hz") hg_bandwidth_hz = value;
+                else if (name == "hg_delay_ns") hg_delay_ns = value;
+                else if (name == "hg_noise") hg_noise = value;
+                else if (name == "vref") vref = value;
+                else if (name == "aperture_ns") aperture_ns = value;
+                else if (name == "weight0") weight0 = value;
+                else if (name == "weight1") weight1 = value;
+                else if (name == "weight2") weight2 = value;
+                else if (name == "weight3") weight3 = value;
+                else if (name == "weight4") weight4 = value;
+                else if (name == "weight5") weight5 = value;
+                else if (name == "weight6") weight6 = value;
+                else if (name == "weight7") weight7 = value;
+                else if (name == "sampled") sampled = value;
+                else if (name == "total") total = value;
+                else if (name == "comparator_offset") comparator_offset = value;
+                else if (name == "comparator_noise") comparator_noise = value;
+                else if (name == "comparator_delay_ns") comparator_delay_ns = value;
+                else $fatal(1, "model: unknown parameter %s in %s", name, path);
             end
             $fclose(file);
         end
@@ -92,7 +88,7 @@ module lesgain_model #(
 
     lesgain_pins_model pins (
         .source(source), .source_ohm(source_ohm), .input_ohm(input_ohm),
-        .hg_input_ohm(hg_input_ohm), .clamp_share(clamp_share), .knee(knee), .pin(pin)
+        .clamp_siemens(clamp_siemens), .knee(knee), .pin(pin)
     );
 
     lesgain_driver_model drive_u (
