@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic model netlists setup layout extracted layout-images test pytest signoff pending crossings clean
+.PHONY: all channel logic model logic-bench netlists setup layout extracted layout-images test pytest signoff pending crossings clean
 
 all: channel
 
@@ -45,6 +45,10 @@ model: $(MODEL_VVP)
 $(MODEL_VVP): $(MODEL_SOURCES) model/lesgain_model_run.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array -s lesgain_model_run -o $@ $^
+
+# the logic's self-checking bench and its reset test around the model, in Icarus
+logic-bench:
+	bash benches/logic/run.sh
 
 netlists:
 	python3 tools/cdac_netlist.py
