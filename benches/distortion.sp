@@ -41,14 +41,15 @@ xcdacu unp unn topup topun tgonu tgonbu 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
+save v(srcp) v(srcn) v(inp) v(inn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
 
 * full scale, for the unity path
 tran 1n 3.1u 0 1n
 let pin = v(inp) - v(inn)
 let hg = v(xcdach.p7a) - v(xcdach.n7a)
 let unity = v(xcdacu.p7a) - v(xcdacu.n7a)
-wrdata distortion_full.txt pin hg unity
+let source = v(srcp) - v(srcn)
+wrdata distortion_full.txt pin hg unity source
 
 * -20 dBFS, for the high-gain path
 alterparam level = 0.1

@@ -43,8 +43,9 @@ end
 reset
 save v(inp) v(inn) v(srcp) v(srcn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
 
-* dc transfer to 1.2 of full scale at the pins
-dc vsrcp 0.39 1.41 0.005
+* dc transfer over the high-gain path's own range; beyond its clamp a dc sweep converges
+* point by point through gmin stepping, so the distortion run gives the large-signal terms
+dc vsrcp 0.8 1.0 0.005
 let source = v(srcp) - v(srcn)
 let pin = v(inp) - v(inn)
 let hg = v(xcdach.p7a) - v(xcdach.n7a)
@@ -139,7 +140,7 @@ def deck_body(path):
 
 def driver_circuit():
     text = deck_body(ROOT / "benches" / "paths.sp")
-    return text[:text.index(".control")]
+    return text[:re.search(r"^\.control", text, re.MULTILINE).start()]
 
 
 def printed(log, name):
@@ -162,15 +163,15 @@ def odd_fit(x, y, order):
     return terms[0], terms[1], terms[2] if order == 3 else 0.0
 
 
-def pin_network(source, pin, hg, knee):
-    """Input resistance of both drivers a side, and the conductance the high-gain path loses in its clamp."""
-    linear = np.abs(pin) < 0.5 * knee
-    clamped = np.abs(pin) > 1.5 * knee
-    if linear.sum() < 4 or clamped.sum() < 8:
-        raise MeasurementError("the sweep holds too few points inside or beyond the clamp knee")
-    slope_linear = np.polyfit(source[linear], pin[linear], 1)[0]
-    outer = clamped & (pin > 0)
-    slope_clamped = np.polyfit(source[outer], pin[outer], 1)[0]
+def pin_network(dc, full, knee):
+    """Input resistance of both drivers a side, from the dc sweep, and the conductance that the
+    high-gain path loses in its clamp, from the pins against the source in the full-scale run."""
+    slope_linear = np.polyfit(dc["source"], dc["pin"], 1)[0]
+    clamped = np.abs(full["pin"]) > 1.5 * knee
+    if clamped.sum() < 8:
+        raise MeasurementError("the full-scale run holds too few points beyond the clamp knee")
+    magnitude = np.abs(full["pin"][clamped])
+    slope_clamped = np.polyfit(np.abs(full["source"][clamped]), magnitude, 1)[0]
     conductance = 1 / (SOURCE_OHM * slope_linear)
     input_ohm = 1 / (conductance - 1 / SOURCE_OHM)
     clamp_siemens = conductance - 1 / (SOURCE_OHM * slope_clamped)
@@ -255,21 +256,12 @@ def driver_parameters(corner):
     corner.simulate("drivers", driver_circuit() + DRIVER_CONTROL)
     dc = read_table(corner.folder / "model_dc.txt", ["source", "pin", "hg", "unity"])
     ac = read_table(corner.folder / "model_ac.txt", ["frequency", "hg_re", "hg_im", "unity_re", "unity_im"])
-    source, pin = dc["source"], dc["pin"]
     parameters = {}
 
-    inside = np.abs(pin) <= FULL_SCALE
-    offset, gain, cubic = odd_fit(pin[inside], dc["unity"][inside], 3)
-    parameters.update(unity_gain=gain, unity_offset=offset, unity_cubic_dc=cubic)
-
-    own_range = np.abs(pin) <= waves.THRESHOLD_LSB * waves.LSB
-    offset, gain, cubic = odd_fit(pin[own_range], dc["hg"][own_range], 3)
-    clamp = (dc["hg"].max() - dc["hg"].min()) / 2
-    knee = clamp / abs(gain)
-    parameters.update(hg_gain=gain, hg_offset=offset, hg_cubic=cubic, hg_clamp=clamp, knee=knee)
-
-    input_ohm, clamp_siemens = pin_network(source, pin, dc["hg"], knee)
-    parameters.update(source_ohm=SOURCE_OHM, input_ohm=input_ohm, clamp_siemens=clamp_siemens)
+    offset, gain, _ = odd_fit(dc["pin"], dc["unity"], 1)
+    parameters.update(unity_gain=gain, unity_offset=offset)
+    offset, gain, cubic = odd_fit(dc["pin"], dc["hg"], 3)
+    parameters.update(hg_gain=gain, hg_offset=offset, hg_cubic=cubic)
 
     for path in ("hg", "unity"):
         _, delay, bandwidth = response(ac["frequency"], ac[f"{path}_re"], ac[f"{path}_im"])
@@ -279,13 +271,15 @@ def driver_parameters(corner):
     log = corner.simulate("noise", driver_circuit().replace(" klu", "") + NOISE_CONTROL)
     for path in ("hg", "unity"):
         parameters[f"{path}_noise_driver"] = printed(log, f"{path}_noise_v")
-    return parameters
 
-
-def distortion_cubic(corner, gain):
     corner.simulate("distortion", deck_body(ROOT / "benches" / "distortion.sp"))
-    table = read_table(corner.folder / "distortion_full.txt", ["time", "pin", "hg", "unity"])
-    return dynamic_cubic(table, gain)
+    full = read_table(corner.folder / "distortion_full.txt", ["time", "pin", "hg", "unity", "source"])
+    clamp = (full["hg"].max() - full["hg"].min()) / 2
+    knee = clamp / abs(parameters["hg_gain"])
+    input_ohm, clamp_siemens = pin_network(dc, full, knee)
+    parameters.update(hg_clamp=clamp, knee=knee, source_ohm=SOURCE_OHM, input_ohm=input_ohm,
+                      clamp_siemens=clamp_siemens, unity_cubic=dynamic_cubic(full, parameters["unity_gain"]))
+    return parameters
 
 
 def comparator_parameters(corner):
@@ -315,19 +309,19 @@ def channel_levels():
 
 
 class Model:
-    """The compiled model at one corner, with its parameter file."""
+    """The model compiled into a folder, with its parameter file there."""
 
-    def __init__(self, corner, parameters):
-        self.corner = corner
+    def __init__(self, folder, parameters):
+        self.folder = Path(folder)
         self.parameters = parameters
-        self.program = corner.folder / "model.vvp"
+        self.program = self.folder / "model.vvp"
         result = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-Wno-sensitivity-entire-array",
                                  "-s", "lesgain_model_run", "-o", str(self.program),
                                  *[str(ROOT / source) for source in MODEL_SOURCES]],
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise MeasurementError(f"the model does not compile: {result.stderr.strip()[:400]}")
-        self.parameter_file = corner.folder / "model_parameters.txt"
+        self.parameter_file = self.folder / "model_parameters.txt"
         self.parameter_file.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
 
     @property
@@ -337,8 +331,8 @@ class Model:
 
     def run(self, name, source, step_ns, conversions, mode, skip=2):
         """Runs the model on a source sampled every step_ns; returns its conversions as a table."""
-        stimulus = self.corner.folder / f"{name}_stimulus.txt"
-        output = self.corner.folder / f"{name}_model.txt"
+        stimulus = self.folder / f"{name}_stimulus.txt"
+        output = self.folder / f"{name}_model.txt"
         with open(stimulus, "w") as handle:
             handle.write(f"step {step_ns}\n")
             np.savetxt(handle, source, fmt="%.9e")
@@ -386,6 +380,20 @@ class Model:
         return self.run("levels", source, step, len(levels), 0, skip=skip)
 
 
+def read_parameters(path):
+    """A parameter file as the model reads it: one 'name value' a line."""
+    parameters = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            parameters[fields[0]] = float(fields[1])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}, line {number}: not 'name value'") from None
+    if not parameters:
+        raise MeasurementError(f"{path} holds no parameters")
+    return parameters
+
+
 def codes_in_lsb(table, mode):
     """The record on the 9-bit scale: unity words over 4, or the companded reconstruction."""
     if mode == 1:
@@ -404,7 +412,6 @@ def agreement(model_words, transistor_words):
 def report():
     corner = Corner()
     parameters = driver_parameters(corner)
-    parameters["unity_cubic"] = distortion_cubic(corner, parameters["unity_gain"])
     weights, sampled, total = array_weights(corner)
     parameters.update({f"weight{bit}": weight for bit, weight in enumerate(weights)})
     parameters.update(sampled=sampled, total=total, vref=waves.VREF)
@@ -412,12 +419,15 @@ def report():
     for path in ("hg", "unity"):
         parameters[f"{path}_noise"] = math.hypot(parameters[f"{path}_noise_driver"], kt_c)
     parameters.update(comparator_parameters(corner))
-    model_parameters = {name: value for name, value in parameters.items()
-                        if not name.endswith(("_driver", "_dc")) and name != "clamp_siemens"}
-    model_parameters["clamp_siemens"] = parameters["clamp_siemens"]
+
+    # input-referred noise, an estimate from .noise, kT/C and the comparator's integration
+    for path in ("hg", "unity"):
+        at_array = math.hypot(parameters[f"{path}_noise"], parameters["comparator_noise"] * total / sampled)
+        figure(f"input_noise_{path}_mv", at_array / abs(parameters[f"{path}_gain"]) * 1e3)
+    model_parameters = {name: value for name, value in parameters.items() if not name.endswith("_driver")}
     for name, value in parameters.items():
         print(f"parameter {name} = {value:.6g}")
-    model = Model(corner, model_parameters)
+    model = Model(corner.folder, model_parameters)
 
     tone_bin = spectrum.tone_bin(RECORD)
     unity_full = model.tone("unity_full", 1.0, 1, tone_bin)
