@@ -108,3 +108,22 @@ crossings: logic extracted setup
 			tee -a build/crossings/log.txt < build/crossings/$$corner-$$bench.log; \
 		done; \
 	done; exit $$status
+
+# datasheet: SNDR against level from a model run, its curves, and the per-corner table of a whole signoff run
+WORKERS ?= 3
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+.PHONY: sweep plots datasheet-table
+
+sweep: setup
+	@test -n "$(RUN)" || { echo "make sweep RUN=<model run folder>, for example build/run-model/spec/model/tt"; exit 1; }
+	python3 -m lesgain.sweep $(RUN) --workers $(WORKERS)
+
+plots: setup
+	@test -n "$(RUN)" && test -n "$(SETTLE)" || { echo "make plots RUN=<model run folder> SETTLE=<settle run folder>"; exit 1; }
+	python3 -m lesgain.plots --model $(RUN) --settle $(SETTLE)
+
+# COMMIT names the commit that the signoff run was made at
+datasheet-table:
+	@test -n "$(VALUES)" || { echo "make datasheet-table VALUES=<spec/values.csv of a whole signoff run> COMMIT=<its commit>"; exit 1; }
+	python3 tools/datasheet_table.py $(VALUES) --commit $(COMMIT)

@@ -1,0 +1,126 @@
+# lesgain datasheet
+
+lesgain is a companding 9-bit successive-approximation ADC channel for a powerline-modem receiver on SKY130. It converts a differential input at 2 MS/s from a 28 MHz clock. Each sample is amplified by 3.92 and by 1 at once, and both results are held on identical capacitor arrays. Before a sample is converted, the unity array is compared against 3/16 of full scale (46 LSB, -14.5 dBFS for a sine). Samples below that point are converted on the high-gain array and the others on the unity array, so the small samples that dominate a multi-carrier signal are quantized with almost two more bits while the full-scale range is kept.
+
+## Function
+
+The channel delivers, for every sample, the 9-bit two's complement code of the chosen array on CODE8..CODE0, the choice on GAIN (1 for the high-gain path) and an 11-bit compressed word on WORD10..WORD0. For a high-gain sample the word is the code sign-extended by two bits, and for a unity sample it is the code shifted left by two. The word therefore counts in quarters of an LSB on both paths, apart from the ratio of 3.92 to 4.
+
+The input estimate in LSB of the 9-bit scale is (WORD + 0.5) / 3.92 for a high-gain sample and WORD / 4 + 0.5 for a unity sample. The codes truncate, so the half code puts the estimate in the middle of each code. One LSB of the 9-bit scale is 2 VREF / 512, which is 3.24 mV differential with VREF at 0.83 V, and a full-scale input of 0.80 V peak is 246.9 LSB. VREF lies above full scale, so the unity path keeps about 9 LSB of range on either side for offsets.
+
+| MODE1, MODE0 | Operation |
+|---|---|
+| 0 0, 1 1 | Automatic: the high-gain path below the switch point, the unity path above it |
+| 0 1 | Unity path only |
+| 1 0 | High-gain path only, codes clip beyond about 65 LSB at the input |
+
+MODE passes two synchronizing flip-flops and is captured once a sample at the sampling instant, so a change takes effect on a whole sample.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | Differential input, 1.6 V peak-to-peak full scale, common mode 0.90 V, from 50 ohm a pin |
+| VREF | input | Reference of both arrays, 0.83 V |
+| IBIAS | input | Bias current, 20 uA into the pin |
+| CLK | input | 28 MHz clock, 14 cycles a sample |
+| RST_N | input | Asynchronous reset, active low |
+| MODE1, MODE0 | input | Path selection, see the table under Function |
+| CODE8..CODE0 | output | Code of the chosen path, two's complement |
+| GAIN | output | 1 when the high-gain path was chosen |
+| WORD10..WORD0 | output | Compressed word, two's complement |
+| VALID | output | High for one cycle when CODE, GAIN and WORD change |
+| AVDD, AVSS | supply | Analog supply |
+| DVDD, DVSS | supply | Digital supply of the logic and of the array switches |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD | 1.62 | 1.80 | 1.98 | V |
+| DVDD | 1.60 | 1.80 | 1.95 | V |
+| Temperature | -40 | 27 | 105 | C |
+| CLK frequency | | 28 | | MHz |
+| Sample rate | | 2 | | MS/s |
+| VREF | | 0.83 | | V |
+| IBIAS | | 20 | | uA |
+| Input full scale, differential | | 1.6 | | V peak-to-peak |
+| Source resistance, each pin | | 50 | | ohm |
+| Input common mode | | 0.90 | | V |
+
+The specification is verified at four corners. tt is typical devices at 1.80 V and 27 C. ss_hot and ss_cold are slow devices at an AVDD of 1.62 V, 105 C and -40 C respectively, with resistors and capacitors high and DVDD at 1.95 V. ff_cold is fast devices at 1.98 V and -40 C, with resistors and capacitors low and DVDD at 1.60 V. DVDD is crossed against AVDD, so the level shifters meet the widest difference between the two supplies in both directions.
+
+## Timing
+
+A sample takes 14 CLK cycles (500 ns). Cycles are counted from the rising CLK edge at which VALID rises, and the comparator decides in the low half of each cycle from 3 to 13.
+
+| Cycle | Operation |
+|---|---|
+| 0 to 2 | Both drivers track the input on their arrays (107 ns). VALID is high in cycle 0 with the result of the previous sample. |
+| End of 2 | TRACK falls on the rising CLK edge, which is the sampling instant. MODE is captured. |
+| 3 | Sign of the sample, decided on the unity array |
+| 4 | Threshold test: the unity array is moved 46 units towards zero, and the comparator decides whether the sample lies below the switch point. The chosen array is connected at the end of the cycle. |
+| 5 to 13 | Nine decisions on the chosen array, most significant bit first |
+| End of 13 | CODE, GAIN and WORD are registered, VALID rises and the next sample starts to track |
+
+The result of a sample appears 11 cycles (393 ns) after its sampling instant and stays until the next VALID. RST_N resets the logic at once, and its release is synchronized to CLK, so the logic leaves reset on the second rising CLK edge after RST_N rises and starts a sample with tracking.
+
+## Characteristics
+
+Every row of the specification at each corner is given below. The source column says how each figure was simulated. Model rows come from the real-number model, whose parameters are taken from block runs on transistors at the same corner. The channel, settle, paths, loop, distortion and startup benches simulate the bias and both drivers from their extracted layout and every other block from its schematic netlist. Logic rows come from the logic's own testbench in Icarus and from the digital flow.
+
+<!-- per-corner table: made by tools/datasheet_table.py, not edited by hand -->
+The per-corner table is written here by `make datasheet-table` from the values of the final CI run.
+<!-- end of the per-corner table -->
+
+## Typical curves
+
+The curves are drawn by `make plots` from recorded runs, and the footer of each names the run folder, the corner and whether the figure comes from the real-number model or from transistors. The curves and SNDR figures below come from runs at tt of commit c127c4a. The curves of the final CI run replace them when `make sweep` and `make plots` are run on its folders.
+
+### Sub-ADC spectrum at full scale
+
+![Sub-ADC spectrum](plots/sub_adc_spectrum.png)
+
+A full-scale tone near Nyquist, unity path only (MODE 01), 4096 samples without a window. Real-number model at tt.
+
+### Companding at -20 dBFS
+
+![Spectra at -20 dBFS](plots/companding_spectra.png)
+
+The same tone at -20 dBFS, converted in automatic mode and with the unity path only. Every sample of this tone takes the high-gain path in automatic mode, so its noise floor drops by the path gain. Real-number model at tt.
+
+### 100 carriers
+
+![Multi-carrier spectrum](plots/carriers_spectrum.png)
+
+100 QPSK carriers of equal power between 10 kHz and 0.98 MHz, with a peak-to-rms ratio of 12 dB against a full-scale sine. The SNDR counts the mean power of the empty bins between the carriers over the whole band. Real-number model at tt.
+
+### SNDR against input level
+
+![SNDR against input level](plots/sndr_level.png)
+
+A coherent tone near Nyquist from -60 dBFS to 0 dBFS in 3 dB steps, in both modes (doc/sweep.csv, written by `make sweep`). Below the switch point, automatic mode gives the SNDR that the unity path only reaches at a level about 12 dB higher. Above the switch point the peaks of the tone take the unity path and both curves meet. Real-number model at tt.
+
+### Recovery from overload
+
+![Recovery from overload](plots/overload_recovery.png)
+
+The high-gain driver's differential output through the settle bench, which holds full scale, steps to 45 LSB of the opposite sign as tracking starts, and ends with a 5 V/us ramp out of full-scale overload that reaches 45 LSB at the sampling instant. The error at each marked instant is taken against the same level settled. Transistors at tt, with the bias and both drivers from their extracted layout.
+
+## Layout
+
+The bias and both drivers are drawn cells. The other blocks are transistor-level schematics on the kit's devices. Input pairs, cascodes, tails and mirror units share interleaved common-centroid diffusions, and each pair of feedback resistor strings is interleaved unit by unit with a dummy strip at both ends. Every cell is surrounded by a p-tap ring on AVSS and an n-well ring on AVDD, and every port is labelled on met3.
+
+| Cell | Area |
+|---|---|
+| lesgain_bias | 16,962 um2 |
+| lesgain_driver_unity | 69,481 um2 |
+| lesgain_driver_hg | 124,787 um2 |
+
+The areas are those of the GDS drawn by layout/lesgain_cells.py at commit c127c4a.
+
+![lesgain_bias](layout_lesgain_bias.png)
+
+![lesgain_driver_unity](layout_lesgain_driver_unity.png)
+
+![lesgain_driver_hg](layout_lesgain_driver_hg.png)
