@@ -81,12 +81,6 @@ def test_source_of_each_row(tmp_path):
     assert rows["setup_slack"][-2] == sheet.LOGIC
 
 
-def test_a_schematic_run_is_not_called_extracted(tmp_path):
-    lines = [line.replace(",layout", ",schematic") for line in whole_run()]
-    rows = table_lines(tmp_path, lines)
-    assert rows["hg_settling"][-2] == sheet.SCHEMATIC
-
-
 # rows held at fewer corners, and pending rows
 
 def test_corner_outside_the_row_and_pending_row(tmp_path):

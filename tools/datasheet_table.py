@@ -40,7 +40,7 @@ def load_config(path):
 
 
 def read_values(path):
-    """Values of each row at each corner, {row: {corner: [(value, netlist)]}}."""
+    """Values of each row at each corner, {row: {corner: [value]}}."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} is missing")
@@ -58,7 +58,7 @@ def read_values(path):
                 raise TableError(f"{path}, line {number}: the value {line['value']!r} is not a number") from None
             if not where or value != value or abs(value) == float("inf"):
                 raise TableError(f"{path}, line {number}: no corner or no finite value")
-            values.setdefault(line["row"], {}).setdefault(where[0], []).append((value, line["netlist"]))
+            values.setdefault(line["row"], {}).setdefault(where[0], []).append(value)
     if not values:
         raise TableError(f"{path} holds no values")
     return values
@@ -97,15 +97,13 @@ def meets(value, row):
     return badness(value, row) <= 0
 
 
-def source(row, cells, netlists):
+def source(row, cells):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return MODEL
     if bench in LOGIC_BENCHES:
         return LOGIC
     if bench in EXTRACTED_BENCHES or row.get("cell") in cells:
-        if netlists and netlists <= {"schematic"}:
-            return SCHEMATIC
         return EXTRACTED
     return SCHEMATIC
 
@@ -136,13 +134,12 @@ def table(rows, corners, cells, values, pending, run, commit):
         name = row["name"]
         applies = row.get("corners", corners)
         found = values.get(name, {})
-        cells_text, figures, netlists = [], [], set()
+        cells_text, figures = [], []
         for corner in corners:
             if corner not in applies:
                 cells_text.append("n/a")
             elif corner in found:
-                value = worst([value for value, _ in found[corner]], row)
-                netlists |= {netlist for _, netlist in found[corner]}
+                value = worst(found[corner], row)
                 figures.append(value)
                 cells_text.append(number(value))
             elif name in pending:
@@ -156,7 +153,7 @@ def table(rows, corners, cells, values, pending, run, commit):
         if row.get("stretch"):
             status += " (stretch)"
         label = name + (f" ({row['samples']} samples)" if row.get("samples") else "")
-        lines.append("| " + " | ".join([label, limit_text(row), *cells_text, source(row, cells, netlists),
+        lines.append("| " + " | ".join([label, limit_text(row), *cells_text, source(row, cells),
                                         status]) + " |")
     unknown = sorted(set(values) - {row["name"] for row in rows})
     if unknown:
