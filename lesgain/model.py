@@ -23,6 +23,7 @@ RECORD = 4096
 # the stimulus grid; a 1 MHz tone read as piecewise linear on it is off by -78 dB
 STEP_NS = 5.0
 SEED = 7
+COMPARATOR_OFFSET_3SIGMA = 10e-3
 MODEL_SOURCES = ["model/lesgain_noise.sv", "model/lesgain_pins_model.sv", "model/lesgain_driver_model.sv",
                  "model/lesgain_array_model.sv", "model/lesgain_comparator_model.sv", "model/lesgain_model.sv",
                  "rtl/lesgain_logic.sv", "model/lesgain_model_run.sv"]
@@ -311,18 +312,18 @@ def channel_levels():
 class Model:
     """The model compiled into a folder, with its parameter file there."""
 
-    def __init__(self, folder, parameters):
+    def __init__(self, folder, parameters, label="model"):
         self.folder = Path(folder)
         self.parameters = parameters
         self.program = self.folder / "model.vvp"
+        self.parameter_file = self.folder / f"{label}_parameters.txt"
+        self.parameter_file.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
         result = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-Wno-sensitivity-entire-array",
                                  "-s", "lesgain_model_run", "-o", str(self.program),
                                  *[str(ROOT / source) for source in MODEL_SOURCES]],
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise MeasurementError(f"the model does not compile: {result.stderr.strip()[:400]}")
-        self.parameter_file = self.folder / "model_parameters.txt"
-        self.parameter_file.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
 
     @property
     def divider(self):
@@ -437,6 +438,12 @@ def report():
     sndr_unity_small = spectrum.tone_sndr(codes_in_lsb(unity_small, 1), tone_bin)
     sndr_auto_small = spectrum.tone_sndr(codes_in_lsb(auto_small, 0), tone_bin)
     figure("sub_sndr_db", sub_sndr)
+
+    # the comparator's offset at the 3-sigma bound of its budget, which the 9 LSB of range
+    # beyond full scale must absorb without clipping
+    shifted = Model(corner.folder, {**model_parameters, "comparator_offset": COMPARATOR_OFFSET_3SIGMA}, "offset")
+    unity_shifted = shifted.tone("unity_full_offset", 1.0, 1, tone_bin)
+    figure("sub_sndr_offset_db", spectrum.tone_sndr(codes_in_lsb(unity_shifted, 1), tone_bin))
     figure("sndr_small_unity_db", sndr_unity_small)
     figure("sndr_small_auto_db", sndr_auto_small)
     figure("sndr_gain_db", sndr_auto_small - sndr_unity_small)
