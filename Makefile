@@ -6,7 +6,7 @@ CORNER ?= tt
 LOGIC_VVP := build/logic/lesgain_cosim.vvp
 LOGIC_SOURCES := rtl/lesgain_cosim.sv rtl/lesgain_logic.sv
 
-.PHONY: all channel logic netlists setup layout extracted layout-images test pytest signoff pending crossings clean
+.PHONY: all channel logic netlists setup layout extracted layout-images flow test pytest signoff pending crossings clean
 
 all: channel
 
@@ -58,6 +58,10 @@ layout-images: layout
 	@for cell in $(LAYOUT_CELLS); do \
 		$(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
+
+# the logic through the stock OpenROAD flow on sky130hd, about 6 minutes on two cores
+flow:
+	bash flow/run.sh
 
 test: pytest signoff
 
