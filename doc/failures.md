@@ -176,3 +176,13 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: without mismatch the paths bench gives 0.50 ns at ff, 105 C, 1.62 V and 0.52 ns at ss, 105 C, 1.62 V, both with resistors and capacitors low, on the extracted drivers (make crossings at commit 9180b46), against 0.5 ns with mismatch. The high-gain path leads there.
 - Cause: not found yet. Crossed corners at ss, 105 C give a lead of 0.53 ns with the resistors low and the capacitors high and 0.25 ns with the resistors high and the capacitors low, so the skew follows the resistor corner.
 - Fix: none yet (signoff/pending, crossing_delay_skew).
+
+## Delay cells at the logic's ports
+- Symptom: the stock OpenROAD flow put a clkdlybuf4s15_1 delay cell behind each of the logic's 63 buffered ports, 0.32 ns on cmp at the slow corner.
+- Cause: buffer_ports, given no cell, takes that delay cell from the kit.
+- Fix: the flow's configuration names buf_2 for the port buffers.
+
+## Comparator clock late through its enable register
+- Symptom: in the stock flow the comparator clock clkc reached its port 2.60 ns after the falling edge of clk at the slow corner, although the path through its gate takes 1.05 ns.
+- Cause: clkc was created as an inverted divide-by-one clock, and OpenSTA took its late latency through the cmp_en register and the gate's enable input, where no clock edge can pass.
+- Fix: clkc is created with -combinational, which gives 1.06 ns at the slow corner and 0.39 ns at the fast one.
