@@ -186,3 +186,18 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: in the stock flow the comparator clock clkc reached its port 2.60 ns after the falling edge of clk at the slow corner, although the path through its gate takes 1.05 ns.
 - Cause: clkc was created as an inverted divide-by-one clock, and OpenSTA took its late latency through the cmp_en register and the gate's enable input, where no clock edge can pass.
 - Fix: clkc is created with -combinational, which gives 1.06 ns at the slow corner and 0.39 ns at the fast one.
+
+## Model parameters lost in Icarus
+- Symptom: the model converted as if every parameter were zero or its default, and a full-scale tone read 46 dB where the ideal channel gives 55.7 dB.
+- Cause: Icarus 13 compiles a `case` on a string variable into code that fails at run time, and it passes an unpacked array of reals through a port as zeros.
+- Fix: the parameter file is read with an if-else chain on the name, and the array weights go to each array as eight scalar ports.
+
+## Driver transfer through the clamp as a dc sweep
+- Symptom: a dc sweep of both drivers to 1.2 of full scale ran past five minutes at tt, point by point through gmin stepping.
+- Cause: beyond the high-gain clamp's knee the operating point from the previous step is far from the next one, and Newton fails at every step.
+- Fix: the model bench sweeps dc only over the high-gain path's own range (27 s), and takes the clamp level, the pins in overload and the unity path's third-order term from the transient of the distortion bench.
+
+## Channel deck without its pin receivers in the model bench
+- Symptom: the model bench's channel deck stopped with an unknown subcircuit sky130_fd_sc_hd__clkbuf_2.
+- Cause: a command bench gets only the cells that it lists in its netlist, and the channel's pin receivers are kit standard cells.
+- Fix: the model bench lists sky130_fd_sc_hd__clkbuf_2 and sky130_fd_sc_hd__buf_2 among its cells.
