@@ -5,7 +5,6 @@ The plan was reviewed before design work by readers who had no part in it, worki
 by hand from the specification, the plan and the locked rows. A second reading of the plan raised five
 more cases (R2-1 to R2-5), and a review of the first landed netlists and runs raised nine (R3-1 to
 R3-9). Each finding that held is listed with its fix and the run that covers it.
-Where that run belongs to a part not built yet, the part is named and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +23,8 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - Output clamp inside the high-gain feedback, so the loop stays closed in overload. Its leakage
        should stay under 0.1 % of the feedback current over the path's range at 105 C. With the clamp
        taps at 10/34 of AVDD it is 0.092 % at 46 LSB at ss_hot (copy of the driver bench, schematic).
-     - settle bench prints input_kink_mv at +-1.0 full scale; model sub_sndr_db (model pending)
+     - settle bench prints input_kink_mv at +-1.0 full scale; model bench sub_sndr_db at every corner,
+       with the pin network and the clamp taken from transistor runs at that corner
    * - DR-2
      - serious
      - The high-gain start state at the sampling instant drives a top plate below AVSS after an overload,
@@ -37,7 +37,8 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - With VREF at 0.80 V the converter spans exactly full scale, so a few LSB of untrimmed offset clip a
        full-scale tone (47 to 52 dB).
      - VREF is 0.83 V, about 9 LSB of range a side beyond full scale. The threshold becomes 46 units.
-     - every bench runs at VREF 0.83 V; model sub_sndr_db with mismatch offsets (model pending)
+     - every bench runs at VREF 0.83 V; model bench sub_sndr_offset_db, the full-scale tone with the
+       comparator's offset at the 3-sigma bound of its budget (10 mV)
    * - DR-4
      - serious
      - Shorting the comparator inputs at every switch-over discards the unity residue on the comparator's
@@ -80,12 +81,13 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - Leakage of the waiting high-gain array is worst at ff, 105 C and 1.62 V, which no CI corner
        reaches.
      - The specification's crossings run once as a recorded make target.
-     - make crossings (pending)
+     - make crossings, recorded in the crossings report
    * - DR-11
      - minor
      - An asynchronous MODE change can pair a code with the other path's flag and shift.
      - MODE passes two synchronising flops and is captured once a sample at cycle 3.
-     - logic self-checking bench (pending); the Icarus run of the first cut changed MODE in every cycle
+     - logic bench: 200 samples with MODE redrawn in every cycle, each code, flag and word checked
+       against the captured MODE
    * - R2-1
      - serious
      - The DAC switches run from DVDD, and no corner puts slow devices at -40 C with DVDD at 1.60 V, where an
@@ -93,15 +95,15 @@ Where that run belongs to a part not built yet, the part is named and stands in 
      - VREF is passed only by LVT PMOS rail switches, whose gate drive is VREF itself whatever DVDD is; the
        NMOS switches pass AVSS only.
      - cdac bench at ss_cold with dvdd = 1.6 (0.15 mV of settling error 17 ns after an edge); the crossing
-       ss, -40 C, DVDD 1.60 V is listed for the crossing runs (pending)
+       ss, -40 C, DVDD 1.60 V ran in make crossings (ss_cold_dvdd_low)
    * - R2-2
      - serious
      - The sub-ADC row can pass without the high-gain path's overload disturbing the shared 50 ohm source,
        because the model is built from block runs and the kink is measured below the clamp level.
      - The model takes the unity path's distortion from a transistor run of both drivers on one 50 ohm
        source with a full-scale tone near Nyquist at each corner. The kink is measured at full scale.
-     - settle bench prints input_kink_mv at +-1.0 full scale; the model's rule stands with the model in
-       signoff/pending
+     - settle bench prints input_kink_mv at +-1.0 full scale; the model bench takes the unity path's
+       third-order term and the pins in overload from the distortion deck at each corner
    * - R2-3
      - serious
      - When the clamp conducts the high-gain feedback factor rises from 0.2 towards 1, and a loop
@@ -117,8 +119,8 @@ Where that run belongs to a part not built yet, the part is named and stands in 
        process, temperature and VMID. With the taps at 10/34 of AVDD the level at full scale is 0.66 V a
        side at ss_hot, and the leakage at 46 LSB is 0.092 % at ss_hot and 0.024 % at tt (copy of the
        driver bench, schematic). Taps at 11/34 cost the high-gain loop its gain at full scale at ss_cold.
-     - driver bench (clamp level, compression at 0.29 V, settling after +-0.8 V); clamp leakage listed in
-       signoff/pending
+     - driver bench (clamp level, compression at 0.29 V, settling after +-0.8 V); clamp leakage from a
+       copy of the driver bench, given in the README
    * - R2-5
      - serious
      - The settling case overloaded with 0.9 of full scale, so a class-A output stage that runs out of
@@ -199,7 +201,8 @@ Where that run belongs to a part not built yet, the part is named and stands in 
        CLK edge can leave their flops on different cycles.
      - Reset is asserted at once and released through two flops on CLK. Every bench that runs the logic
        starts its clock two cycles ahead of the first sample.
-     - logic reset test (pending); channel bench at tt gives the same eight words as before the change
+     - logic reset test: RST_N asserted and released at 12 phases of CLK, idle and mid-conversion,
+       unknown_outputs = 0; channel bench at tt gives the same eight words as before the change
    * - R3-9
      - minor
      - On a fresh clone `make test` stopped at a missing pytest, and `make` ran for minutes without a word
