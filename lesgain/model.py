@@ -109,19 +109,27 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
 
-    def simulate(self, name, body):
-        """Runs one deck of the header, the netlist and body in the run folder; returns its log."""
+    def start(self, name, body):
+        """Starts one deck of the header, the netlist and body in the run folder."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"lesgain model: {name}\n.include {self.header}\n.include {self.netlist}\n{body}")
-        log = self.folder / f"{name}.log"
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(result.stdout + result.stderr)
-        text = log.read_text()
+        log = open(self.folder / f"{name}.log", "w")
+        return name, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                      stderr=subprocess.STDOUT)
+
+    def finish(self, run):
+        """Waits for a deck; returns its log, or fails on an error in it."""
+        name, process = run
+        code = process.wait()
+        text = (self.folder / f"{name}.log").read_text()
         errors = [line for line in text.splitlines()
                   if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line]
-        if result.returncode != 0 or errors:
-            raise MeasurementError(f"the {name} deck failed: {errors[:3] or result.returncode}")
+        if code != 0 or errors:
+            raise MeasurementError(f"the {name} deck failed: {errors[:3] or code}")
         return text
+
+    def simulate(self, name, body):
+        return self.finish(self.start(name, body))
 
 
 def deck_body(path):
@@ -290,9 +298,9 @@ def comparator_parameters(corner):
             "comparator_delay_ns": max(printed(log, "delay_rise_ns"), printed(log, "delay_fall_ns"))}
 
 
-def transistor_levels(corner):
-    """(x in LSB, word, gain) of the channel bench's eight held levels on transistors."""
-    corner.simulate("channel", deck_body(ROOT / "benches" / "channel.sp"))
+def transistor_levels(corner, run):
+    """(x in LSB, word, gain) of the channel bench's eight held levels on transistors, once its deck is done."""
+    corner.finish(run)
     table = read_table(corner.folder / "channel.txt",
                        ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "power", *channel.WORD_COLUMNS])
     samples, _, _ = channel.measure(table)
@@ -412,6 +420,17 @@ def agreement(model_words, transistor_words):
 
 def report():
     corner = Corner()
+
+    # the channel on transistors is the longest run, so it goes alongside the others
+    channel_run = corner.start("channel", deck_body(ROOT / "benches" / "channel.sp"))
+    try:
+        figures(corner, channel_run)
+    finally:
+        if channel_run[1].poll() is None:
+            channel_run[1].kill()
+
+
+def figures(corner, channel_run):
     parameters = driver_parameters(corner)
     weights, sampled, total = array_weights(corner)
     parameters.update({f"weight{bit}": weight for bit, weight in enumerate(weights)})
@@ -427,7 +446,7 @@ def report():
         figure(f"input_noise_{path}_mv", at_array / abs(parameters[f"{path}_gain"]) * 1e3)
     model_parameters = {name: value for name, value in parameters.items() if not name.endswith("_driver")}
     for name, value in parameters.items():
-        print(f"parameter {name} = {value:.6g}")
+        print(f"parameter {name}: {value:.6g}")
     model = Model(corner.folder, model_parameters)
 
     tone_bin = spectrum.tone_bin(RECORD)
@@ -453,7 +472,7 @@ def report():
         figure(f"carriers_sndr_{label}_db", spectrum.multitone_sndr(codes_in_lsb(table, mode), signal.bins))
 
     levels, raised = channel_levels()
-    transistors = transistor_levels(corner)
+    transistors = transistor_levels(corner, channel_run)
     modelled = model.levels(levels, raised)
     for level, (x, word, gain), model_word in zip(levels, transistors, modelled["word"]):
         print(f"level {level:+6.1f} LSB: transistors {word:+5d} (gain {gain}), model {int(model_word):+5d}")
