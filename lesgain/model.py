@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import channel, spectrum, waves
-from .data import MeasurementError, figure, read_table
+from .data import MeasurementError, figure, post, read_table
 from .distortion import FREQUENCY as DISTORTION_FREQUENCY
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,11 +29,8 @@ MODEL_SOURCES = ["model/lesgain_noise.sv", "model/lesgain_pins_model.sv", "model
                  "rtl/lesgain_logic.sv", "model/lesgain_model_run.sv"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
-# drivers on one source with both arrays tracking, from the paths bench's circuit
-DRIVER_CONTROL = """
-.control
-set wr_singlescale
-set wr_vecnames
+# every inner node of both drivers starts from the first operating point
+START_FROM_OPERATING_POINT = """
 op
 foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip cms cmref zn zp sp sn
   let start = v(xhg.$node)
@@ -42,7 +39,14 @@ foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip 
   alterparam start_unity_$node = $&start
 end
 reset
-save v(inp) v(inn) v(srcp) v(srcn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
+"""
+
+# drivers on one source with both arrays tracking, from the paths bench's circuit
+DRIVER_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+""" + START_FROM_OPERATING_POINT + """save v(inp) v(inn) v(srcp) v(srcn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
 
 * dc transfer over the high-gain path's own range; beyond its clamp a dc sweep converges
 * point by point through gmin stepping, so the distortion run gives the large-signal terms
@@ -71,15 +75,7 @@ wrdata model_ac.txt hg_re hg_im unity_re unity_im
 # .noise needs the default sparse solver, so it runs in a deck of its own
 NOISE_CONTROL = """
 .control
-op
-foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip cms cmref zn zp sp sn
-  let start = v(xhg.$node)
-  alterparam start_hg_$node = $&start
-  let start = v(xunity.$node)
-  alterparam start_unity_$node = $&start
-end
-reset
-noise v(xcdach.p7a, xcdach.n7a) vsrcp dec 20 10k 2g
+""" + START_FROM_OPERATING_POINT + """noise v(xcdach.p7a, xcdach.n7a) vsrcp dec 20 10k 2g
 setplot noise2
 let hg_noise_v = onoise_total
 echo "hg_noise_v = $&hg_noise_v"
@@ -480,12 +476,7 @@ def figures(corner, channel_run):
 
 
 def main():
-    try:
-        report()
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("model", report)
 
 
 if __name__ == "__main__":
