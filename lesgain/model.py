@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import channel, spectrum, waves
-from .data import MeasurementError, figure, read_table
+from .data import MeasurementError, figure, post, read_table
 from .distortion import FREQUENCY as DISTORTION_FREQUENCY
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,16 +23,14 @@ RECORD = 4096
 # the stimulus grid; a 1 MHz tone read as piecewise linear on it is off by -78 dB
 STEP_NS = 5.0
 SEED = 7
+COMPARATOR_OFFSET_3SIGMA = 10e-3
 MODEL_SOURCES = ["model/lesgain_noise.sv", "model/lesgain_pins_model.sv", "model/lesgain_driver_model.sv",
                  "model/lesgain_array_model.sv", "model/lesgain_comparator_model.sv", "model/lesgain_model.sv",
                  "rtl/lesgain_logic.sv", "model/lesgain_model_run.sv"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
-# drivers on one source with both arrays tracking, from the paths bench's circuit
-DRIVER_CONTROL = """
-.control
-set wr_singlescale
-set wr_vecnames
+# every inner node of both drivers starts from the first operating point
+START_FROM_OPERATING_POINT = """
 op
 foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip cms cmref zn zp sp sn
   let start = v(xhg.$node)
@@ -41,7 +39,14 @@ foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip 
   alterparam start_unity_$node = $&start
 end
 reset
-save v(inp) v(inn) v(srcp) v(srcn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
+"""
+
+# drivers on one source with both arrays tracking, from the paths bench's circuit
+DRIVER_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+""" + START_FROM_OPERATING_POINT + """save v(inp) v(inn) v(srcp) v(srcn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
 
 * dc transfer over the high-gain path's own range; beyond its clamp a dc sweep converges
 * point by point through gmin stepping, so the distortion run gives the large-signal terms
@@ -70,15 +75,7 @@ wrdata model_ac.txt hg_re hg_im unity_re unity_im
 # .noise needs the default sparse solver, so it runs in a deck of its own
 NOISE_CONTROL = """
 .control
-op
-foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip cms cmref zn zp sp sn
-  let start = v(xhg.$node)
-  alterparam start_hg_$node = $&start
-  let start = v(xunity.$node)
-  alterparam start_unity_$node = $&start
-end
-reset
-noise v(xcdach.p7a, xcdach.n7a) vsrcp dec 20 10k 2g
+""" + START_FROM_OPERATING_POINT + """noise v(xcdach.p7a, xcdach.n7a) vsrcp dec 20 10k 2g
 setplot noise2
 let hg_noise_v = onoise_total
 echo "hg_noise_v = $&hg_noise_v"
@@ -108,19 +105,27 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
 
-    def simulate(self, name, body):
-        """Runs one deck of the header, the netlist and body in the run folder; returns its log."""
+    def start(self, name, body):
+        """Starts one deck of the header, the netlist and body in the run folder."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"lesgain model: {name}\n.include {self.header}\n.include {self.netlist}\n{body}")
-        log = self.folder / f"{name}.log"
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(result.stdout + result.stderr)
-        text = log.read_text()
+        log = open(self.folder / f"{name}.log", "w")
+        return name, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                      stderr=subprocess.STDOUT)
+
+    def finish(self, run):
+        """Waits for a deck; returns its log, or fails on an error in it."""
+        name, process = run
+        code = process.wait()
+        text = (self.folder / f"{name}.log").read_text()
         errors = [line for line in text.splitlines()
                   if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line]
-        if result.returncode != 0 or errors:
-            raise MeasurementError(f"the {name} deck failed: {errors[:3] or result.returncode}")
+        if code != 0 or errors:
+            raise MeasurementError(f"the {name} deck failed: {errors[:3] or code}")
         return text
+
+    def simulate(self, name, body):
+        return self.finish(self.start(name, body))
 
 
 def deck_body(path):
@@ -289,9 +294,9 @@ def comparator_parameters(corner):
             "comparator_delay_ns": max(printed(log, "delay_rise_ns"), printed(log, "delay_fall_ns"))}
 
 
-def transistor_levels(corner):
-    """(x in LSB, word, gain) of the channel bench's eight held levels on transistors."""
-    corner.simulate("channel", deck_body(ROOT / "benches" / "channel.sp"))
+def transistor_levels(corner, run):
+    """(x in LSB, word, gain) of the channel bench's eight held levels on transistors, once its deck is done."""
+    corner.finish(run)
     table = read_table(corner.folder / "channel.txt",
                        ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "power", *channel.WORD_COLUMNS])
     samples, _, _ = channel.measure(table)
@@ -311,18 +316,18 @@ def channel_levels():
 class Model:
     """The model compiled into a folder, with its parameter file there."""
 
-    def __init__(self, folder, parameters):
+    def __init__(self, folder, parameters, label="model"):
         self.folder = Path(folder)
         self.parameters = parameters
         self.program = self.folder / "model.vvp"
+        self.parameter_file = self.folder / f"{label}_parameters.txt"
+        self.parameter_file.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
         result = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-Wno-sensitivity-entire-array",
                                  "-s", "lesgain_model_run", "-o", str(self.program),
                                  *[str(ROOT / source) for source in MODEL_SOURCES]],
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise MeasurementError(f"the model does not compile: {result.stderr.strip()[:400]}")
-        self.parameter_file = self.folder / "model_parameters.txt"
-        self.parameter_file.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
 
     @property
     def divider(self):
@@ -411,6 +416,17 @@ def agreement(model_words, transistor_words):
 
 def report():
     corner = Corner()
+
+    # the channel on transistors is the longest run, so it goes alongside the others
+    channel_run = corner.start("channel", deck_body(ROOT / "benches" / "channel.sp"))
+    try:
+        figures(corner, channel_run)
+    finally:
+        if channel_run[1].poll() is None:
+            channel_run[1].kill()
+
+
+def figures(corner, channel_run):
     parameters = driver_parameters(corner)
     weights, sampled, total = array_weights(corner)
     parameters.update({f"weight{bit}": weight for bit, weight in enumerate(weights)})
@@ -426,7 +442,7 @@ def report():
         figure(f"input_noise_{path}_mv", at_array / abs(parameters[f"{path}_gain"]) * 1e3)
     model_parameters = {name: value for name, value in parameters.items() if not name.endswith("_driver")}
     for name, value in parameters.items():
-        print(f"parameter {name} = {value:.6g}")
+        print(f"parameter {name}: {value:.6g}")
     model = Model(corner.folder, model_parameters)
 
     tone_bin = spectrum.tone_bin(RECORD)
@@ -437,6 +453,12 @@ def report():
     sndr_unity_small = spectrum.tone_sndr(codes_in_lsb(unity_small, 1), tone_bin)
     sndr_auto_small = spectrum.tone_sndr(codes_in_lsb(auto_small, 0), tone_bin)
     figure("sub_sndr_db", sub_sndr)
+
+    # the comparator's offset at the 3-sigma bound of its budget, which the 9 LSB of range
+    # beyond full scale must absorb without clipping
+    shifted = Model(corner.folder, {**model_parameters, "comparator_offset": COMPARATOR_OFFSET_3SIGMA}, "offset")
+    unity_shifted = shifted.tone("unity_full_offset", 1.0, 1, tone_bin)
+    figure("sub_sndr_offset_db", spectrum.tone_sndr(codes_in_lsb(unity_shifted, 1), tone_bin))
     figure("sndr_small_unity_db", sndr_unity_small)
     figure("sndr_small_auto_db", sndr_auto_small)
     figure("sndr_gain_db", sndr_auto_small - sndr_unity_small)
@@ -446,7 +468,7 @@ def report():
         figure(f"carriers_sndr_{label}_db", spectrum.multitone_sndr(codes_in_lsb(table, mode), signal.bins))
 
     levels, raised = channel_levels()
-    transistors = transistor_levels(corner)
+    transistors = transistor_levels(corner, channel_run)
     modelled = model.levels(levels, raised)
     for level, (x, word, gain), model_word in zip(levels, transistors, modelled["word"]):
         print(f"level {level:+6.1f} LSB: transistors {word:+5d} (gain {gain}), model {int(model_word):+5d}")
@@ -454,12 +476,7 @@ def report():
 
 
 def main():
-    try:
-        report()
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("model", report)
 
 
 if __name__ == "__main__":
