@@ -21,6 +21,7 @@ SETTLE_COLUMNS = ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "srcp"
 MODEL_SOURCE = "real-number model"
 SETTLE_SOURCE = "transistors, drivers and bias extracted, other blocks schematic"
 AUTO_COLOUR, UNITY_COLOUR = "tab:blue", "tab:orange"
+GROUP = 64
 
 
 def footer(folder, source):
@@ -91,6 +92,20 @@ def companding(folder, out):
     return save(fig, axes, out, footer(folder, MODEL_SOURCE))
 
 
+def floor_lines(axes, record, bins, colour):
+    """Mean level of the bins between the carriers, over groups of GROUP bins."""
+    frequency, level = spectrum.spectrum_dbfs(record)
+    gaps = np.ones(level.size, dtype=bool)
+    gaps[0] = False
+    gaps[bins] = False
+    power = 10 ** (level / 10)
+    starts = np.arange(1, level.size - GROUP + 1, GROUP)
+    means = [np.mean(power[start:start + GROUP][gaps[start:start + GROUP]]) for start in starts]
+    centres = frequency[starts + GROUP // 2]
+    axes.plot(centres / 1e6, 10 * np.log10(means), color=colour, linewidth=2.2)
+    axes.plot(centres / 1e6, 10 * np.log10(means), color="white", linewidth=0.6)
+
+
 def carriers(folder, out):
     bins = spectrum.carrier_bins(RECORD)
     auto = record_of(model_table(folder, "carriers_auto"), 0)
@@ -99,6 +114,10 @@ def carriers(folder, out):
     fig, axes = figure()
     spectrum_lines(axes, auto, AUTO_COLOUR, f"automatic, SNDR {sndr_auto:.1f} dB")
     spectrum_lines(axes, unity, UNITY_COLOUR, f"unity path only, SNDR {sndr_unity:.1f} dB")
+    floor_lines(axes, unity, bins, UNITY_COLOUR)
+    floor_lines(axes, auto, bins, AUTO_COLOUR)
+    axes.text(0.99, 0.03, f"thick lines: mean level between the carriers over {GROUP} bins", transform=axes.transAxes,
+              fontsize=7, ha="right", va="bottom")
     spectrum_axes(axes, f"{spectrum.CARRIERS} QPSK carriers, {spectrum.PAPR_DB:g} dB peak to rms")
     return save(fig, axes, out, footer(folder, MODEL_SOURCE))
 
@@ -141,20 +160,34 @@ def recovery(folder, out):
     instants = [instant for instant, _, _ in waves.conversions(table, high, PERIOD)]
     time_us = table["time"] * 1e6
     output = table["hgp"] - table["hgn"]
-    pins = waves.HIGH_GAIN * (table["inp"] - table["inn"])
+    pins = table["inp"] - table["inn"]
+
+    # the driver inverts, so the reference takes the sign of the output against the pins below the clamp
+    linear = np.abs(waves.HIGH_GAIN * pins) < 1.0
+    if linear.sum() < 10 or not np.any(output[linear] * pins[linear]):
+        raise MeasurementError("the settle run has no high-gain output below the clamp")
+    sign = float(np.sign(np.sum(output[linear] * pins[linear])))
     fig, axes = figure()
-    axes.plot(time_us, pins, color="0.6", linewidth=0.7, linestyle="--", label="3.92 times the pins")
+    axes.plot(time_us, sign * waves.HIGH_GAIN * pins, color="0.6", linewidth=0.7, linestyle="--",
+              label=f"{sign * waves.HIGH_GAIN:g} times the pins")
     axes.plot(time_us, output, color=AUTO_COLOUR, linewidth=0.9, label="high-gain driver output")
     sampled = waves.value_at(table["time"], output, instants)
     axes.plot(np.array(instants) * 1e6, sampled, "v", color="k", markersize=4, label="sampling instants")
+    if len(instants) != len(settle.SCHEDULE):
+        raise MeasurementError(f"{len(instants)} sampling instants, where the settle bench has {len(settle.SCHEDULE)}")
+    for name in errors:
+        index = settle.SCHEDULE.index(name)
+        axes.annotate(name.replace("_", " "), (instants[index] * 1e6, sampled[index]), textcoords="offset points",
+                      xytext=(0, 9), ha="center", fontsize=7)
     text = ", ".join(f"{name.replace('_', ' ')} {value * 1e3:+.2f} mV" for name, value in errors.items())
     axes.text(0.99, 0.03, f"error at the instant: {text}", transform=axes.transAxes, fontsize=7,
               ha="right", va="bottom", bbox={"facecolor": "white", "edgecolor": "0.8", "linewidth": 0.5})
     axes.set_xlim(time_us[0], time_us[-1])
+    axes.set_ylim(-2.2, 2.2)
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Differential (V)")
     axes.set_title("High-gain path recovering from full-scale overload", fontsize=10)
-    axes.legend(loc="upper right", fontsize=7, framealpha=0.9)
+    axes.legend(loc="upper left", fontsize=7, framealpha=0.9)
     return save(fig, axes, out, footer(folder, SETTLE_SOURCE))
 
 

@@ -19,6 +19,8 @@ COLUMNS = ["level_dbfs", "sndr_auto_db", "sndr_unity_db", "high_gain_share"]
 SMALL_DBFS = -20.0
 EQUAL_SNDR_DB = 30.0
 SWITCH_DBFS = 20 * np.log10(3 / 16)
+MODEL_FILES = ["model", "rtl", "lesgain/model.py", "lesgain/sweep.py", "lesgain/spectrum.py", "lesgain/waves.py",
+               "lesgain/data.py"]
 
 
 def sweep(convert, levels, workers=3):
@@ -98,13 +100,13 @@ def read_csv(path):
 
 
 def commit():
-    """Short commit of the working tree, marked when the model or its scripts differ from it."""
+    """Short commit of the working tree, marked when the model or the scripts of the sweep differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise MeasurementError("the working tree has no git commit")
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "model", "rtl", "lesgain"], cwd=ROOT,
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *MODEL_FILES], cwd=ROOT,
                              capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes to the model" if changed else "")
+    return head.stdout.strip() + (" with local changes" if changed else "")
 
 
 def main(arguments=None):
@@ -119,6 +121,7 @@ def main(arguments=None):
         options.build.mkdir(parents=True, exist_ok=True)
         model = Model(options.build, parameters)
         tone = spectrum.tone_bin(RECORD)
+        made_at = commit()
 
         def convert(level, mode):
             name = f"sweep_{'auto' if mode == AUTO else 'unity'}_{-level:02d}"
@@ -127,7 +130,7 @@ def main(arguments=None):
         rows = sweep(convert, LEVELS_DBFS, options.workers)
         corner = options.run.resolve().name
         heading = (f"made by python3 -m lesgain.sweep from the model run {options.run} (corner {corner}) "
-                   f"at commit {commit()}, real-number model, tone on bin {tone} of {RECORD}")
+                   f"at commit {made_at}, real-number model, tone on bin {tone} of {RECORD}")
         write_csv(options.out, rows, heading)
 
         for level, auto, unity, share in rows:

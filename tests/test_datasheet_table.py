@@ -50,8 +50,8 @@ def table_lines(tmp_path, lines, pending=("setup_slack",)):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_sample_is_the_largest_under_a_max_and_the_smallest_over_a_min(tmp_path, order):
     rows = table_lines(tmp_path, whole_run(order))
-    assert rows["gain_ratio"][2:4] == ["0.9", "1.9"]
-    assert rows["psrr"][2:4] == ["62.5", "61.5"]
+    assert rows["gain_ratio"][3:5] == ["0.9", "1.9"]
+    assert rows["psrr"][3:5] == ["62.5", "61.5"]
 
 
 @pytest.mark.parametrize("values", [[0.2, 0.7], [0.7, 0.2]])
@@ -85,8 +85,8 @@ def test_source_of_each_row(tmp_path):
 
 def test_corner_outside_the_row_and_pending_row(tmp_path):
     rows = table_lines(tmp_path, whole_run())
-    assert rows["logic_bench"][2:4] == ["0", "n/a"]
-    assert rows["setup_slack"][2:4] == ["pending", "n/a"]
+    assert rows["logic_bench"][3:5] == ["0", "n/a"]
+    assert rows["setup_slack"][3:5] == ["pending", "n/a"]
     assert rows["setup_slack"][-1] == "open |"
 
 

@@ -123,7 +123,7 @@ def number(value):
 
 
 def table(rows, corners, cells, values, pending, run, commit):
-    header = ["Row", "Limit", *corners, "Source", "Status"]
+    header = ["Row", "Description", "Limit", *corners, "Source", "Status"]
     lines = [f"From the values of the signoff run in {run} at commit {commit}. "
              "Each figure is the worst at its corner, over every mismatch sample where the row has samples. "
              "The specification does not hold a row at a corner marked n/a.",
@@ -153,7 +153,7 @@ def table(rows, corners, cells, values, pending, run, commit):
         if row.get("stretch"):
             status += " (stretch)"
         label = name + (f" ({row['samples']} samples)" if row.get("samples") else "")
-        lines.append("| " + " | ".join([label, limit_text(row), *cells_text, source(row, cells),
+        lines.append("| " + " | ".join([label, row.get("about", ""), limit_text(row), *cells_text, source(row, cells),
                                         status]) + " |")
     unknown = sorted(set(values) - {row["name"] for row in rows})
     if unknown:
