@@ -353,7 +353,7 @@ class Model:
 
     def first_instant(self):
         """Sampling instant of the first conversion, in ns."""
-        table = self.run("timing", np.zeros(4000), 1.0, 1, 0, skip=0)
+        table = self.run("timing", np.zeros(2000), 5.0, 2, 0, skip=0)
         return float(table["instant_ns"][0])
 
     def tone(self, name, level, mode, tone_bin):

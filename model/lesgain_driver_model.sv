@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // A static polynomial with an optional output clamp, then two real poles. The first pole sets
-// the bandwidth, the second adds what the group delay at 1 MHz asks beyond it. The input is taken
-// as piecewise linear between its changes, so each pole advances exactly on a stimulus grid.
+// the bandwidth, the second adds what the group delay at 1 MHz asks beyond it. The input is held
+// between its changes, and both poles advance exactly over each held stretch.
 module lesgain_driver_model (
     input  real  pin,
     input  logic track,
@@ -29,25 +29,33 @@ module lesgain_driver_model (
         return value;
     endfunction
 
-    // one real pole driven by a ramp from start to stop over span
-    function automatic real advance(input real state, input real start, input real stop,
-                                    input real span, input real tau);
-        real decay, slope;
-        if (tau <= 0.0 || span <= 0.0)
-            return stop;
-        decay = $exp(-span / tau);
-        slope = (stop - start) / span;
-        return stop - slope * tau + (state - start + slope * tau) * decay;
+    // one real pole after span of a held input
+    function automatic real settle(input real state, input real held, input real span, input real tau);
+        return tau > 0.0 ? held + (state - held) * $exp(-span / tau) : held;
     endfunction
 
-    task automatic step(input real now, input real target);
-        real span, middle;
+    // both poles after span of the held input, exactly
+    task automatic step(input real now);
+        real span, first, second, third, tau1, tau2;
         span = now - time_last;
-        middle = stage1;
-        stage1 = advance(stage1, static_last, target, span, pole1);
-        out = advance(out, middle, stage1, span, pole2);
+        tau1 = pole1;
+        tau2 = pole2;
+        if (tau2 > 0.999 * tau1 && tau2 < 1.001 * tau1)
+            tau2 = 1.001 * tau1;
+        if (tau2 <= 0.0) begin
+            stage1 = settle(stage1, static_last, span, tau1);
+            out = stage1;
+        end else if (tau1 <= 0.0) begin
+            stage1 = static_last;
+            out = settle(out, static_last, span, tau2);
+        end else begin
+            first = stage1 - static_last;
+            second = first * tau1 / (tau1 - tau2);
+            third = out - static_last - second;
+            out = static_last + second * $exp(-span / tau1) + third * $exp(-span / tau2);
+            stage1 = static_last + first * $exp(-span / tau1);
+        end
         time_last = now;
-        static_last = target;
     endtask
 
     always @(pin or bandwidth_hz or delay_ns) begin
@@ -60,14 +68,16 @@ module lesgain_driver_model (
             out = static_now;
             time_last = $realtime;
             static_last = static_now;
-        end else if ($realtime > time_last) begin
-            step($realtime, static_now);
+        end else begin
+            if ($realtime > time_last)
+                step($realtime);
+            static_last = static_now;
         end
     end
 
-    // the poles catch up at the sampling instant, with the input held since its last change
+    // the poles catch up at the sampling instant
     always @(negedge track)
         if (started && $realtime > time_last)
-            step($realtime, static_last);
+            step($realtime);
 
 endmodule
