@@ -75,37 +75,37 @@ The per-corner table is written here by `make datasheet-table` from the values o
 
 ## Typical curves
 
-The curves are drawn by `make plots` from recorded runs, and the footer of each names the run folder, the corner and whether the figure comes from the real-number model or from transistors. The curves and SNDR figures below come from runs at tt of commit c127c4a. The curves of the final CI run replace them when `make sweep` and `make plots` are run on its folders.
+The curves are drawn by `make plots` from recorded runs, and the footer of each names the run folder, the corner and whether the curve comes from the real-number model or from transistors. The model curves come from a model bench run at tt (`signoff sim signoff/lesgain.toml model --corner tt`, commit eb32a79), whose eight held levels agree with the transistors within 0 LSB. The recovery curve comes from a settle bench run at tt of commit c127c4a. The final CI run's curves replace these when `make sweep` and `make plots` are run on its folders.
 
 ### Sub-ADC spectrum at full scale
 
 ![Sub-ADC spectrum](plots/sub_adc_spectrum.png)
 
-A full-scale tone near Nyquist, unity path only (MODE 01), 4096 samples without a window. Real-number model at tt.
+A full-scale tone near Nyquist (0.978 MHz), converted with the unity path only and analysed over 4096 samples without a window. The SNDR is 54.7 dB (real-number model at tt).
 
 ### Companding at -20 dBFS
 
 ![Spectra at -20 dBFS](plots/companding_spectra.png)
 
-The same tone at -20 dBFS, converted in automatic mode and with the unity path only. Every sample of this tone takes the high-gain path in automatic mode, so its noise floor drops by the path gain. Real-number model at tt.
+The same tone at -20 dBFS, converted in automatic mode and with the unity path only. Every sample of this tone lies below the switch point, so in automatic mode the whole record takes the high-gain path and the noise floor drops by nearly the path gain. The SNDR is 46.6 dB against 35.2 dB, a gain of 11.4 dB (real-number model at tt).
 
 ### 100 carriers
 
 ![Multi-carrier spectrum](plots/carriers_spectrum.png)
 
-100 QPSK carriers of equal power between 10 kHz and 0.98 MHz, with a peak-to-rms ratio of 12 dB against a full-scale sine. The SNDR counts the mean power of the empty bins between the carriers over the whole band. Real-number model at tt.
+100 QPSK carriers of equal power from 10 kHz to 0.98 MHz, whose rms lies 12 dB below the peak of a full-scale sine. The noise and distortion is the mean power of the empty bins between the carriers, taken over the whole band. The SNDR is 49.0 dB in automatic mode and 46.0 dB with the unity path only (real-number model at tt). The gain is smaller than for a small tone because the rms of this signal (62 LSB at the pins) lies above the switch point, so only 54 % of its samples take the high-gain path.
 
 ### SNDR against input level
 
 ![SNDR against input level](plots/sndr_level.png)
 
-A coherent tone near Nyquist from -60 dBFS to 0 dBFS in 3 dB steps, in both modes (doc/sweep.csv, written by `make sweep`). Below the switch point, automatic mode gives the SNDR that the unity path only reaches at a level about 12 dB higher. Above the switch point the peaks of the tone take the unity path and both curves meet. Real-number model at tt.
+The tone near Nyquist from -60 dBFS to 0 dBFS in 3 dB steps, and at -20 dBFS, in both modes. `make sweep` writes the figures to doc/sweep.csv together with the share of samples that take the high-gain path. Below the switch point, automatic mode is 11.4 dB above the unity path at -20 dBFS, and it reaches an SNDR of 30 dB at a level 11.5 dB lower (real-number model at tt, parameters of the model bench run above, swept at commit eb32a79). Above the switch point the peaks of the tone take the unity path, and the two curves meet at full scale.
 
 ### Recovery from overload
 
 ![Recovery from overload](plots/overload_recovery.png)
 
-The high-gain driver's differential output through the settle bench, which holds full scale, steps to 45 LSB of the opposite sign as tracking starts, and ends with a 5 V/us ramp out of full-scale overload that reaches 45 LSB at the sampling instant. The error at each marked instant is taken against the same level settled. Transistors at tt, with the bias and both drivers from their extracted layout.
+The high-gain driver's differential output in the settle bench, which holds full scale, steps to 45 LSB of the opposite sign as tracking starts, and ends with a 5 V/us ramp out of full-scale overload that reaches 45 LSB at the sampling instant. The error at each marked instant is taken against the same level settled. Both steps settle within 0.04 mV, and the ramp leaves an error of 9.70 mV, against a limit of 3.1 mV (transistors at tt with the bias and both drivers from their extracted layout, settle bench run of commit c127c4a).
 
 ## Layout
 
