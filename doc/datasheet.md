@@ -29,7 +29,7 @@ MODE passes two synchronizing flip-flops and is captured once a sample at the sa
 | CODE8..CODE0 | output | Code of the chosen path, two's complement |
 | GAIN | output | 1 when the high-gain path was chosen |
 | WORD10..WORD0 | output | Compressed word, two's complement |
-| VALID | output | High for one cycle when CODE, GAIN and WORD change |
+| VALID | output | High for one cycle when CODE, GAIN and WORD hold a new result |
 | AVDD, AVSS | supply | Analog supply |
 | DVDD, DVSS | supply | Digital supply of the logic and of the array switches |
 
@@ -67,7 +67,7 @@ The result of a sample appears 11 cycles (393 ns) after its sampling instant and
 
 ## Characteristics
 
-Every row of the specification at each corner is given below. The source column says how each figure was simulated. Model rows come from the real-number model, whose parameters are taken from block runs on transistors at the same corner. The channel, settle, paths, loop, distortion and startup benches simulate the bias and both drivers from their extracted layout and every other block from its schematic netlist. Logic rows come from the logic's own testbench in Icarus and from the digital flow.
+Every row of the specification at each corner is given below. The source column says how each figure was simulated. Model rows come from the real-number model, whose parameters are taken at the same corner from block runs on transistors, with the bias and both drivers extracted. The channel, settle, paths, loop, distortion and startup benches simulate the bias and both drivers from their extracted layout and every other block from its schematic netlist. Logic rows come from the logic's own testbench in Icarus and from the digital flow.
 
 <!-- per-corner table: made by tools/datasheet_table.py, not edited by hand -->
 The per-corner table is written here by `make datasheet-table` from the values of the final CI run.
