@@ -101,9 +101,38 @@ The channel's benches simulate these cells from Magic's extraction, in which eve
 
 ![lesgain_driver_hg](doc/layout_lesgain_driver_hg.png)
 
+## Model
+
+model/ holds a real-number SystemVerilog model of the channel's analog side, one module a block, around rtl/lesgain_logic.sv unchanged, so that the model and the logic together convert like the channel. lesgain/model.py is the model bench. At the corner that signoff gives it, it simulates the blocks through the corner's header and netlist, takes every parameter from those runs, and converts with the model in Icarus.
+
+| Module | Equation | Parameters, and the run that gives them |
+|---|---|---|
+| lesgain_pins_model | Each pin is a divider of 50 ohm against input_ohm a side. Beyond the knee the high-gain input current falls by clamp_siemens times the pin voltage past it | input_ohm from the dc sweep, clamp_siemens from the pins against the source in the full-scale distortion run, knee = hg_clamp / hg_gain |
+| lesgain_driver_model | out = offset + gain v + cubic v^3, clamped to +-hg_clamp on the high-gain path, then a pole at the bandwidth and a second pole that adds what the group delay at 1 MHz asks beyond it | gain and offset from a dc sweep of both drivers over the high-gain path's range, hg_cubic from the same sweep, unity_cubic from the unity path's third harmonic against the pins' in the distortion run, hg_clamp from its peak there, bandwidth and delay from an ac run at each array |
+| lesgain_array_model | Sampled at the fall of TRACK with the path's noise, top = (-held sampled + vref sum weight_k (y_k - x_k)) / total, floating until enabled | weights, sampled and total from an ac run of every MIM strip of the netlist and its 60 fF top-plate load; noise = .noise of the path at its array (10 kHz to 2 GHz) and kT/C of total |
+| lesgain_comparator_model | Decides on the rise of CLKC, on the array that SEL names, with an offset and seeded noise, and holds its decision | offset, noise estimate and delay from the comparator bench |
+
+The bench then prints, at every corner:
+
+- sub_sndr_db: the unity path alone, a full-scale tone near Nyquist (bin 2003 of 4096, 978 kHz), and sub_sndr_offset_db, the same with the comparator's offset at its 3-sigma budget of 10 mV;
+- sndr_small_auto_db, sndr_small_unity_db and sndr_gain_db: a -20 dBFS tone on the same bin, in automatic mode and on the unity path alone, and their difference;
+- carriers_sndr_auto_db and carriers_sndr_unity_db: 100 equal-power QPSK carriers on odd bins spaced by 20, with their rms 12 dB below full scale, noise and distortion read from the empty bins;
+- agreement_lsb: the worst difference, on the 9-bit scale, between the model's words and the words of the channel deck on transistors at the eight held levels, which runs alongside;
+- input_noise_hg_mv and input_noise_unity_mv: the input-referred noise of each path, an estimate from .noise of the driver at its array, kT/C of the array and the comparator's estimate, because ngspice has no periodic noise analysis.
+
+Spectra are coherent with 4096 samples, and the carriers' phases and every noise source have fixed seeds. The stimulus is read on a 5 ns grid as piecewise linear, which leaves a 1 MHz tone 78 dB clean.
+
+## Logic
+
+The logic is checked in Icarus and taken through the kit's stock OpenROAD flow.
+
+- benches/logic/lesgain_logic_tb.sv converts 608 samples with the model at its ideal values, where every code is exact: directed levels at zero, either side of the 46 LSB threshold, at full scale and beyond, and seeded random levels near them, in every MODE and with MODE changed in every cycle of 200 samples. It checks each code, flag, word and VALID against the sampled input and the captured MODE, and prints failures.
+- benches/logic/lesgain_reset_tb.sv asserts and releases RST_N at 12 phases of CLK, idle and in mid-conversion, and counts unknown outputs after release.
+- flow/run.sh runs the stock flow (flow/config.mk, flow/constraint.sdc) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 5 % derate, and prints route_violations and the worse setup and hold slack of the two corners, each timed in its own OpenSTA session on the routed database.
+
 ## Building and testing
 
-The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Magic, netgen, KLayout with its Python module (named by PYTHON_EXE), Python 3.11 and `signoff`, the project's sign-off tool. `signoff` judges every row of signoff/lesgain.toml at every corner and prints a verdict on its last line. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that does not.
+The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Magic, netgen, KLayout with its Python module (named by PYTHON_EXE), yosys, OpenROAD with the OpenROAD flow scripts (FLOW_HOME), Python 3.11 and `signoff`, the project's sign-off tool. `signoff` judges every row of signoff/lesgain.toml at every corner and prints a verdict on its last line. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that does not.
 
 | Command | What it does |
 |---|---|
@@ -115,6 +144,9 @@ The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Ma
 | `make extracted` | Extracts the three cells and writes their merged netlists into build/merged/ |
 | `make layout-images` | Draws doc/layout_*.png from the GDS |
 | `make crossings` | Runs each block's shortest bench at the specification's crossings, outside CI, into build/crossings/log.txt |
+| `make model` | Compiles the model with its stimulus runner into build/model/ |
+| `make logic-bench` | Runs the logic testbench and the reset test in Icarus |
+| `make flow` | Takes the logic through the stock OpenROAD flow and prints its routing, slack, power and cell count |
 
 The Python packages are in requirements.txt. `.ci/run` checks the tools, installs the packages, prints signoff/pending, runs `make test` and prints its own CPU time.
 
