@@ -147,6 +147,9 @@ The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Ma
 | `make model` | Compiles the model with its stimulus runner into build/model/ |
 | `make logic-bench` | Runs the logic testbench and the reset test in Icarus |
 | `make flow` | Takes the logic through the stock OpenROAD flow and prints its routing, slack, power and cell count |
+| `make sweep RUN=...` | Converts a tone from -60 dBFS to full scale in both modes with the model parameters of a model bench run, into doc/sweep.csv |
+| `make plots RUN=... SETTLE=...` | Draws doc/plots/*.png from a model bench run, doc/sweep.csv and a settle bench run |
+| `make datasheet-table VALUES=...` | Writes the per-corner table of doc/datasheet.md from the values.csv of a whole signoff run |
 
 The Python packages are in requirements.txt. `.ci/run` checks the tools, installs the packages, prints signoff/pending, runs `make test` and prints its own CPU time.
 
@@ -167,6 +170,7 @@ The three drawn cells' configurations took 3 to 21 s of simulation each besides 
 
 ## Documents
 
+- doc/datasheet.md: the channel's reference datasheet, with its per-corner table and curves.
 - doc/design_review.rst: the findings of the design review, the second reading of the plan and the review of the first netlists, with the fix and the covering run for each.
 - doc/attempts/: each recorded attempt at a row that is still open or was closed late.
 - doc/failures.md: each design failure met, with its symptom, cause and fix.
