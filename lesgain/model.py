@@ -20,7 +20,7 @@ FULL_SCALE = 0.8
 PERIOD_NS = 1e3 / 28
 SAMPLE_NS = 14 * PERIOD_NS
 RECORD = 4096
-# the stimulus grid; a 1 MHz tone read as piecewise linear on it is off by -78 dB
+# the stimulus grid; the drivers hold each step, which delays both paths alike by half a step
 STEP_NS = 5.0
 SEED = 7
 COMPARATOR_OFFSET_3SIGMA = 10e-3

@@ -2,7 +2,7 @@
 
 // Drives the model from a stimulus file and writes one line a conversion. The file holds the
 // source's differential voltage on a uniform grid ("step NS" on its first line, then one value
-// a line); the model reads it as piecewise linear. Plusargs: stimulus, out, parameters (read by
+// a line); the model holds each value for one step. Plusargs: stimulus, out, parameters (read by
 // the model), mode, conversions, skip (conversions dropped before the record).
 module lesgain_model_run;
 

@@ -120,7 +120,7 @@ The bench then prints, at every corner:
 - agreement_lsb: the worst difference, on the 9-bit scale, between the model's words and the words of the channel deck on transistors at the eight held levels, which runs alongside;
 - input_noise_hg_mv and input_noise_unity_mv: the input-referred noise of each path, an estimate from .noise of the driver at its array, kT/C of the array and the comparator's estimate, because ngspice has no periodic noise analysis.
 
-Spectra are coherent with 4096 samples, and the carriers' phases and every noise source have fixed seeds. The stimulus is read on a 5 ns grid as piecewise linear, which leaves a 1 MHz tone 78 dB clean.
+Spectra are coherent with 4096 samples, and the carriers' phases and every noise source have fixed seeds. The stimulus changes on a 5 ns grid and the drivers hold each step, which delays both paths alike by 2.5 ns and is smoothed by their poles.
 
 ## Logic
 
