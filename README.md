@@ -14,15 +14,19 @@ The channel is spice/lesgain.spice. Every analog block is a hand-written transis
 
 ## Results
 
-All figures come from the CI run of commit 386334a (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). The bias and both drivers are simulated from their extracted layout (merged as described under Layout), and the sampler, arrays, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner.
+All figures come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). The bias and both drivers are simulated from their extracted layout (merged as described under Layout), and the sampler, arrays, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner. The model rows come from the real-number model with the parameters of block runs at the same corner, and doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
+| edr_gain (model) | >= 10 dB | 11.4 dB | tt | met |
+| edr_gain_stretch (model) | >= 11 dB | 11.4 dB | tt | met |
+| sub_adc_sndr (model) | >= 50 dB | 54.1 dB | ss_hot | met |
+| model_agreement | <= 2 LSB | 1 LSB | ss_hot, ff_cold | met |
 | levels_typical | <= 1.5 LSB | 0.19 LSB | tt | met |
 | levels | <= 3 LSB | 1.00 LSB | ff_cold | met |
 | power | <= 6 mW | 3.13 mW | tt | met |
-| gain_ratio | <= 1.5 % | 0.28 % | ff_cold sample 6 | met |
-| delay_skew | <= 0.5 ns | 0.40 ns | ss_hot sample 13 | met |
+| gain_ratio | <= 1.5 % | 0.28 % | ff_cold | met |
+| delay_skew | <= 0.5 ns | 0.40 ns | ss_hot | met |
 | hg_settling | <= 3.1 mV | 42.6 mV | ss_hot | open |
 | stability_hg | >= 60 deg | 62.1 deg | ff_cold | met |
 | stability_unity | >= 60 deg | 89.7 deg | ss_hot | met |
@@ -30,12 +34,27 @@ All figures come from the CI run of commit 386334a (`bash .ci/run` on a clean cl
 | startup | <= 5 us | 1.52 us | ss_cold | met |
 | psrr (stretch) | >= 40 dB | 68.1 dB | ss_cold sample 12 | met |
 | unity_thd (own row) | <= -56 dBc | -61.5 dBc | ss_cold | met |
-| edr_gain, sub_adc_sndr, model_agreement | | | | model not built |
-| logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | | | | not built |
+| logic_bench | 0 failures | 0 of 19,459 checks | | met |
+| logic_reset | 0 unknown outputs | 0 | | met |
+| flow_routing | 0 violations | 0 | | met |
+| setup_slack | >= 0 ns | 4.50 ns | slow | met |
+| hold_slack | >= 0 ns | 0.107 ns | fast | met |
 
-The miss in hg_settling comes from the 5 V/us ramp out of full-scale overload (9.7 mV at tt, 42.6 mV at ss_hot, 16.0 mV at ss_cold and 1.9 mV at ff_cold). The steps out of overload settle within 0.09 mV at every corner, and the full-scale samples after high-gain overload convert within 1 LSB of their ideal codes (0 at three corners, 1 at ff_cold). The ramp leaves the clamp too late for the loop to build its lag, and three attempts are recorded in doc/attempts/. The high-gain loop's worst margin is at the clamped points with the array on. The linear crossover of the high-gain loop is 13 MHz at ss_hot, 17 MHz at tt and ss_cold and 21 MHz at ff_cold (loop bench), so below the 20 MHz of the plan except at ff_cold, because the loop is compensated for its clamped case.
+The miss in hg_settling comes from the 5 V/us ramp out of full-scale overload (9.7 mV at tt, 42.6 mV at ss_hot, 16.0 mV at ss_cold and 1.9 mV at ff_cold). The steps out of overload settle within 0.09 mV at every corner, and the full-scale samples after high-gain overload convert within 1 LSB of their ideal codes (0 at three corners, 1 at ff_cold). The ramp leaves the clamp too late for the loop to build its lag, and three attempts are recorded in doc/attempts/. The high-gain loop's worst margin is at the clamped points with the array on. The linear crossover of the high-gain loop is 13 MHz at ss_hot, 17 MHz at tt and ss_cold and 21 MHz at ff_cold (read from the loop bench's responses on the extracted drivers outside CI, at commit 386334a), so below the 20 MHz of the plan except at ff_cold, because the loop is compensated for its clamped case.
 
-At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps. The driver bench gives 0.32 mV rms at tt and 0.35 mV rms at ss_hot at the high-gain array, an estimate from .noise on the extracted drivers (commit 9180b46, in runs stopped after their noise analysis, because the bench's dc sweep through the clamp takes more than 30 minutes).
+The model bench gives these figures without a row:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| sub_sndr_offset_db, comparator offset at 10 mV (dB) | 54.8 | 54.1 | 54.1 | 54.1 |
+| 100 carriers, automatic (dB) | 49.0 | 48.4 | 48.4 | 48.6 |
+| 100 carriers, unity path only (dB) | 46.0 | 45.1 | 45.3 | 45.2 |
+| input noise of the high-gain path (mV rms) | 0.116 | 0.133 | 0.089 | 0.101 |
+| input noise of the unity path (mV rms) | 0.384 | 0.451 | 0.290 | 0.330 |
+
+The noise figures are estimates from .noise of each driver at its array on the extracted drivers, kT/C of the array and the comparator's estimate from its integration phase, referred to the pins, because ngspice has no periodic noise analysis. The 100 carriers gain only 3 dB, because their rms (62 LSB) lies above the switch point and about half of their samples take the unity path. The logic synthesises to 399 sky130_fd_sc_hd cells on a 94 um square, and draws 0.23 mW at the fast corner with OpenSTA's default activity.
+
+At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md). Every block works there, but without mismatch the delay skew reaches 0.50 ns at ff, 105 C, 1.62 V and 0.52 ns at ss, 105 C, 1.62 V with the passives low, which is listed as open. The full list of open items, with their figures, is signoff/pending.
 
@@ -95,7 +114,7 @@ lesgain_bias, lesgain_driver_unity and lesgain_driver_hg are drawn by layout/les
 | lesgain_driver_unity | 69,481 um2 | 2,357 fF |
 | lesgain_driver_hg | 124,787 um2 | 3,429 fF |
 
-Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias (50.17 % at tt), and the closed-loop DC gain of each driver (3.914 and 0.9995 at tt). The areas, wiring capacitances and these figures come from the same CI run, in which all three configurations end in SIGNOFF PASS and catch their planted faults.
+Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias (50.10 % at tt), and the closed-loop DC gain of each driver (3.914 and 0.9995 at tt). The areas, wiring capacitances and these figures come from the same CI run, in which all three configurations end in SIGNOFF PASS and catch their planted faults.
 
 The channel's benches simulate these cells from Magic's extraction, in which every finger and strip is a device of its own (417 transistors in the high-gain driver). `make extracted` takes that netlist from `signoff extract` and merges each set of parallel fingers or strips into one device with m and mult, because the kit scales the mismatch draw by mult. The merged netlists (build/merged/, never committed) hold the schematic's 28 transistors a driver and all of the wiring capacitance, and signoff/lesgain.toml names them as each cell's extracted netlist, which signoff matches against the schematic.
 
@@ -155,18 +174,19 @@ The Python packages are in requirements.txt. `.ci/run` checks the tools, install
 
 ### Run times
 
-Wall time of each run in the CI run above (8 cores shared by all runs):
+Wall time of each run in the CI run above (8 cores shared by all runs, with up to twelve simulations at once while the model bench ran its channel deck beside its block runs):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| channel | 880 s | 827 s | 886 s | 941 s |
-| settle | 985 s | 916 s | 964 s | 1039 s |
-| loop | 154 s | 142 s | 166 s | 132 s |
-| startup | 82 s | 83 s | 77 s | 75 s |
-| distortion | 108 s | 116 s | 112 s | 109 s |
-| paths, 20 samples in all | 311 s | 357 s | 387 s | 337 s |
+| model | 1077 s | 1040 s | 1066 s | 1137 s |
+| channel | 1184 s | 1090 s | 1170 s | 1240 s |
+| settle | 1138 s | 1087 s | 1134 s | 1199 s |
+| loop | 166 s | 162 s | 168 s | 138 s |
+| startup | 90 s | 91 s | 93 s | 83 s |
+| distortion | 118 s | 129 s | 120 s | 159 s |
+| paths, 20 samples in all | 286 s | 260 s | 348 s | 289 s |
 
-The three drawn cells' configurations took 3 to 21 s of simulation each besides DRC, LVS and extraction. The whole of .ci/run took 28 minutes 3 seconds and 172.5 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. The channel and settle decks run at a relative tolerance of 1e-4, which one comparator decision needs (doc/failures.md), and their eight runs account for about 124 of those minutes.
+The logic bench took 3 s and the flow 381 s. The spec check of signoff/lesgain.toml took 2612 s, and the planted short array weight reruns the model bench at all four corners. The whole of .ci/run took 63 minutes 42 seconds and 371.3 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. The channel deck runs three times a corner (in the channel bench, in the model bench and in the model bench of the planted fault) and the settle deck once, each at a relative tolerance of 1e-4, which one comparator decision needs (doc/failures.md), and these sixteen runs account for about 300 of those minutes.
 
 ## Documents
 
