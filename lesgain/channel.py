@@ -66,9 +66,13 @@ def measure(table):
     return samples, errors, power
 
 
+def read_run(folder):
+    """The table that the channel deck writes into its run folder."""
+    return read_table(folder / "channel.txt", ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "power", *WORD_COLUMNS])
+
+
 def report():
-    table = read_table(run_folder() / "channel.txt", ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "power", *WORD_COLUMNS])
-    samples, errors, power = measure(table)
+    samples, errors, power = measure(read_run(run_folder()))
     for (x, word, gain), error in zip(samples, errors):
         ideal, _ = waves.ideal_word(x)
         print(f"level {x:+8.2f} LSB: word {word:+5d} gain {gain} ideal {ideal:+5d} error {error:+.2f} LSB")

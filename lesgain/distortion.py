@@ -10,8 +10,8 @@ FREQUENCY = 31 / 64 * 2e6
 HARMONICS = 9
 
 
-def spectrum(time, signal, frequency, periods=1):
-    """Amplitudes of the tone's harmonics 0 to N/2 over the last whole periods of a waveform.
+def phasors(time, signal, frequency, periods=1):
+    """Complex amplitudes of the tone's harmonics 0 to N/2 over the last whole periods of a waveform.
 
     The waveform is read on a uniform grid of 64 points per harmonic span, so the tone sits exactly
     on bin `periods` and harmonic k on bin k * periods.
@@ -22,7 +22,12 @@ def spectrum(time, signal, frequency, periods=1):
     points = 64 * HARMONICS * periods
     grid = time[-1] - span + span * np.arange(points) / points
     values = np.interp(grid, time, signal)
-    return np.abs(np.fft.rfft(values)) * 2 / points
+    return np.fft.rfft(values) * 2 / points
+
+
+def spectrum(time, signal, frequency, periods=1):
+    """Amplitudes of the tone's harmonics 0 to N/2 over the last whole periods of a waveform."""
+    return np.abs(phasors(time, signal, frequency, periods))
 
 
 def distortion(time, signal, frequency, periods=1):

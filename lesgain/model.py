@@ -11,7 +11,7 @@ import numpy as np
 
 from . import channel, spectrum, waves
 from .data import MeasurementError, figure, post, read_table
-from .distortion import FREQUENCY as DISTORTION_FREQUENCY
+from .distortion import FREQUENCY as DISTORTION_FREQUENCY, phasors
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -23,6 +23,7 @@ RECORD = 4096
 # the stimulus grid; the drivers hold each step, which delays both paths alike by half a step
 STEP_NS = 5.0
 SEED = 7
+CONVERSION_COLUMNS = ["instant_ns", "pin_v", "code", "gain", "word"]
 COMPARATOR_OFFSET_3SIGMA = 10e-3
 MODEL_SOURCES = ["model/lesgain_noise.sv", "model/lesgain_pins_model.sv", "model/lesgain_driver_model.sv",
                  "model/lesgain_array_model.sv", "model/lesgain_comparator_model.sv", "model/lesgain_model.sv",
@@ -197,24 +198,13 @@ def response(frequency, real, imaginary):
     return np.abs(values[0]), float(np.interp(1e6, frequency, delay)) * 1e9, float(bandwidth)
 
 
-def harmonic(time, signal, order):
-    """Complex amplitude of harmonic `order` of the distortion tone over its last period."""
-    span = 1 / DISTORTION_FREQUENCY
-    if time[-1] - time[0] < span:
-        raise MeasurementError("the distortion record is shorter than one period")
-    points = 1024
-    grid = time[-1] - span + span * np.arange(points) / points
-    values = np.interp(grid, time, signal)
-    return np.fft.rfft(values)[order] * 2 / points
-
-
 def dynamic_cubic(table, gain):
     """Cubic term of the unity path that gives its third harmonic against the pins in the distortion run.
 
     The pins' own third harmonic is taken out, so the pin network is not counted twice.
     """
-    pin1, pin3 = harmonic(table["time"], table["pin"], 1), harmonic(table["time"], table["pin"], 3)
-    out1, out3 = harmonic(table["time"], table["unity"], 1), harmonic(table["time"], table["unity"], 3)
+    pin1, pin3 = phasors(table["time"], table["pin"], DISTORTION_FREQUENCY)[[1, 3]]
+    out1, out3 = phasors(table["time"], table["unity"], DISTORTION_FREQUENCY)[[1, 3]]
     if abs(pin1) == 0 or abs(out1) == 0:
         raise MeasurementError("the distortion run holds no tone")
     own = out3 / out1**3 * abs(out1)**2 - pin3 / pin1**3 * abs(pin1)**2
@@ -297,9 +287,7 @@ def comparator_parameters(corner):
 def transistor_levels(corner, run):
     """(x in LSB, word, gain) of the channel bench's eight held levels on transistors, once its deck is done."""
     corner.finish(run)
-    table = read_table(corner.folder / "channel.txt",
-                       ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "power", *channel.WORD_COLUMNS])
-    samples, _, _ = channel.measure(table)
+    samples, _, _ = channel.measure(channel.read_run(corner.folder))
     return samples
 
 
@@ -313,21 +301,32 @@ def channel_levels():
     return [float(found[f"l{index + 1}"]) for index in range(channel.LEVELS)], 1 + SOURCE_OHM / float(resistance[0])
 
 
+def record_times():
+    """Stimulus instants in seconds for a record with a few samples of warm-up."""
+    return np.arange(0, (RECORD + 4) * SAMPLE_NS, STEP_NS) * 1e-9
+
+
 class Model:
     """The model compiled into a folder, with its parameter file there."""
 
-    def __init__(self, folder, parameters, label="model"):
+    def __init__(self, folder, parameters, label="model", compile_now=True):
         self.folder = Path(folder)
         self.parameters = parameters
         self.program = self.folder / "model.vvp"
         self.parameter_file = self.folder / f"{label}_parameters.txt"
         self.parameter_file.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
+        if not compile_now:
+            return
         result = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-Wno-sensitivity-entire-array",
                                  "-s", "lesgain_model_run", "-o", str(self.program),
                                  *[str(ROOT / source) for source in MODEL_SOURCES]],
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise MeasurementError(f"the model does not compile: {result.stderr.strip()[:400]}")
+
+    def variant(self, label, **changes):
+        """The same compiled model with some parameters changed, in a parameter file of its own."""
+        return Model(self.folder, {**self.parameters, **changes}, label, compile_now=False)
 
     @property
     def divider(self):
@@ -346,7 +345,7 @@ class Model:
                                  f"+skip={skip}", f"+mode={mode}"], capture_output=True, text=True)
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             raise MeasurementError(f"the model run {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
-        table = read_table(output, ["instant_ns", "pin_v", "code", "gain", "word"])
+        table = read_table(output, CONVERSION_COLUMNS)
         if table["word"].size != conversions:
             raise MeasurementError(f"the model run {name} gave {table['word'].size} of {conversions} conversions")
         return table
@@ -359,16 +358,12 @@ class Model:
     def tone(self, name, level, mode, tone_bin):
         """A coherent tone at `level` of full scale at the pins, RECORD conversions."""
         frequency = spectrum.tone_frequency(tone_bin, RECORD)
-        step = STEP_NS
-        time = np.arange(0, (RECORD + 4) * SAMPLE_NS, step) * 1e-9
-        source = level * FULL_SCALE / self.divider * np.sin(2 * np.pi * frequency * time)
-        return self.run(name, source, step, RECORD, mode)
+        source = level * FULL_SCALE / self.divider * np.sin(2 * np.pi * frequency * record_times())
+        return self.run(name, source, STEP_NS, RECORD, mode)
 
     def carriers(self, name, mode):
         signal = spectrum.multitone(RECORD, SEED)
-        step = STEP_NS
-        time = np.arange(0, (RECORD + 4) * SAMPLE_NS, step) * 1e-9
-        return self.run(name, signal(time) / self.divider, step, RECORD, mode), signal
+        return self.run(name, signal(record_times()) / self.divider, STEP_NS, RECORD, mode), signal
 
     def levels(self, levels, raised):
         """The channel bench's source levels, each held from the start of its sample's tracking."""
@@ -456,7 +451,7 @@ def figures(corner, channel_run):
 
     # the comparator's offset at the 3-sigma bound of its budget, which the 9 LSB of range
     # beyond full scale must absorb without clipping
-    shifted = Model(corner.folder, {**model_parameters, "comparator_offset": COMPARATOR_OFFSET_3SIGMA}, "offset")
+    shifted = model.variant("offset", comparator_offset=COMPARATOR_OFFSET_3SIGMA)
     unity_shifted = shifted.tone("unity_full_offset", 1.0, 1, tone_bin)
     figure("sub_sndr_offset_db", spectrum.tone_sndr(codes_in_lsb(unity_shifted, 1), tone_bin))
     figure("sndr_small_unity_db", sndr_unity_small)

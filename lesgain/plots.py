@@ -11,12 +11,11 @@ from matplotlib.figure import Figure
 from . import settle, spectrum, sweep, waves
 from .channel import PERIOD, WORD_COLUMNS
 from .data import MeasurementError, read_table
-from .model import RECORD, codes_in_lsb
+from .model import CONVERSION_COLUMNS, RECORD, codes_in_lsb
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZE = (6.4, 4.0)
 DPI = 100
-MODEL_COLUMNS = ["instant_ns", "pin_v", "code", "gain", "word"]
 SETTLE_COLUMNS = ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "srcp", "srcn", "hgp", "hgn", *WORD_COLUMNS]
 MODEL_SOURCE = "real-number model"
 SETTLE_SOURCE = "transistors, drivers and bias extracted, other blocks schematic"
@@ -46,7 +45,7 @@ def save(fig, axes, path, note):
 
 
 def model_table(folder, name):
-    return read_table(Path(folder) / f"{name}_model.txt", MODEL_COLUMNS)
+    return read_table(Path(folder) / f"{name}_model.txt", CONVERSION_COLUMNS)
 
 
 def record_of(table, mode):

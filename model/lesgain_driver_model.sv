@@ -58,9 +58,12 @@ module lesgain_driver_model (
         time_last = now;
     endtask
 
-    always @(pin or bandwidth_hz or delay_ns) begin
+    always @(bandwidth_hz or delay_ns) begin
         pole1 = bandwidth_hz > 0.0 ? 1e9 / (2.0 * 3.141592653589793 * bandwidth_hz) : 0.0;
         pole2 = delay_ns > pole1 ? delay_ns - pole1 : 0.0;
+    end
+
+    always @(pin or gain or offset or cubic or clamp) begin
         static_now = transfer(pin);
         if (!started || $realtime == 0.0) begin
             started = 1;
