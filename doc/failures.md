@@ -201,3 +201,13 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: the model bench's channel deck stopped with an unknown subcircuit sky130_fd_sc_hd__clkbuf_2.
 - Cause: a command bench gets only the cells that it lists in its netlist, and the channel's pin receivers are kit standard cells.
 - Fix: the model bench lists sky130_fd_sc_hd__clkbuf_2 and sky130_fd_sc_hd__buf_2 among its cells.
+
+## Model words 1 LSB off the transistors
+- Symptom: with the tt parameters the model's words for the eight held levels lay 1 to 4 codes nearer zero than the channel deck's, and matched them exactly with the drivers' poles removed.
+- Cause: the driver model advanced its second pole as if the first pole's output ramped linearly over the whole interval since the last input change, which after a held level left the output about 2 % short at the sampling instant.
+- Fix: both poles advance together by the exact solution for a held input, and tests/test_model_driver.py holds the driver to the step response of its two poles. The model now gives the transistors' words at tt.
+
+## Model bench stopped at its timing run
+- Symptom: the model bench failed after its spectra with a timing table that held no data.
+- Cause: the run that finds the first sampling instant asked for one conversion, and the table reader needs at least two rows.
+- Fix: the timing run records two conversions.
