@@ -52,7 +52,7 @@ The model bench gives these figures without a row:
 | input noise of the high-gain path (mV rms) | 0.116 | 0.133 | 0.089 | 0.101 |
 | input noise of the unity path (mV rms) | 0.384 | 0.451 | 0.290 | 0.330 |
 
-The noise figures are estimates from .noise of each driver at its array on the extracted drivers, kT/C of the array and the comparator's estimate from its integration phase, referred to the pins, because ngspice has no periodic noise analysis. The 100 carriers gain only 3 dB, because their rms (62 LSB) lies above the switch point and about half of their samples take the unity path. The logic synthesises to 399 sky130_fd_sc_hd cells on a 94 um square, and draws 0.23 mW at the fast corner with OpenSTA's default activity.
+The noise figures are estimates from .noise of each driver at its array on the extracted drivers, kT/C of the array and the comparator's estimate from its integration phase, referred to the pins, because ngspice has no periodic noise analysis. The 100 carriers gain only 3 dB, because their rms (62 LSB) lies above the switch point and about half of their samples take the unity path. The logic routes as 399 sky130_fd_sc_hd cells (flow bench of the same run), and draws 0.23 mW at the fast corner with OpenSTA's default activity.
 
 At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps.
 
