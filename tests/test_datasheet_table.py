@@ -6,6 +6,7 @@ CORNERS = ["tt", "ss_hot"]
 CELLS = ["lesgain_driver_hg"]
 ROWS = [
     {"name": "sub_adc_sndr", "figure": "model.sub_sndr_db", "min": 50, "unit": "dB"},
+    {"name": "levels", "figure": "model.level_error_lsb", "max": 3, "unit": "LSB"},
     {"name": "hg_settling", "figure": "settle.error_mv", "max": 3.1, "unit": "mV", "cell": "lesgain_driver_hg"},
     {"name": "gain_ratio", "figure": "paths.ratio_error_pct", "max": 1.5, "unit": "%", "samples": 3},
     {"name": "psrr", "figure": "paths.psrr_db", "min": 40, "unit": "dB", "samples": 3, "stretch": True},
@@ -29,6 +30,7 @@ def whole_run(order=1):
     lines = []
     for corner, shift in (("tt", 0.0), ("ss_hot", 1.0)):
         lines += [f"sub_adc_sndr,{corner},{53.2 - shift},dB,layout",
+                  f"levels,{corner},{0.2 + shift},LSB,layout",
                   f"hg_settling,{corner},{9.7 + 30 * shift},mV,layout",
                   f"comparator_offset,{corner},{1.5 + shift},mV,layout",
                   f"drawn_only,{corner},3.91,V/V,layout"]
@@ -73,6 +75,7 @@ def test_status_follows_the_limits(tmp_path):
 def test_source_of_each_row(tmp_path):
     rows = table_lines(tmp_path, whole_run())
     assert rows["sub_adc_sndr"][-2] == sheet.MODEL
+    assert rows["levels"][-2] == sheet.EXTRACTED
     assert rows["hg_settling"][-2] == sheet.EXTRACTED
     assert rows["gain_ratio"][-2] == sheet.EXTRACTED
     assert rows["drawn_only"][-2] == sheet.EXTRACTED

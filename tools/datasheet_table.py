@@ -12,6 +12,9 @@ BEGIN = "<!-- per-corner table: made by tools/datasheet_table.py, not edited by 
 END = "<!-- end of the per-corner table -->"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED_BENCHES = {"channel", "settle", "paths", "loop", "distortion", "startup"}
+# the model bench also prints what its transistor runs of the channel and distortion decks give
+TRANSISTOR_FIGURES_OF_MODEL = {"level_error_lsb", "power_mw", "word_ratio", "fullscale_error_lsb", "input_kink_mv",
+                               "unity_thd_dbc", "hg_thd_dbc"}
 LOGIC_BENCHES = {"logic", "flow"}
 MODEL = "model"
 EXTRACTED = "extracted drivers, other blocks schematic"
@@ -98,7 +101,9 @@ def meets(value, row):
 
 
 def source(row, cells):
-    bench = row["figure"].split(".")[0]
+    bench, figure = row["figure"].split(".", 1)
+    if bench == "model" and figure in TRANSISTOR_FIGURES_OF_MODEL:
+        return EXTRACTED
     if bench == "model":
         return MODEL
     if bench in LOGIC_BENCHES:
