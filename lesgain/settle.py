@@ -1,6 +1,6 @@
-"""Figures of the settle bench: high-gain settling after overload and the full-scale codes.
+"""Figures of the settle bench: the high-gain path's error at the sampling instant after full-scale overload.
 
-The deck converts ten samples in this order, all in automatic mode.
+The deck runs twelve samples in this order, with the arrays switched as the channel switches them.
 """
 
 import sys
@@ -8,93 +8,114 @@ import sys
 import numpy as np
 
 from . import waves
-from .channel import PERIOD, WORD_COLUMNS
 from .data import MeasurementError, figure, post, read_table, run_folder
 
 SCHEDULE = (
     "warm-up",
-    "zero",             # held 0
-    "plus_full",        # held +1.0 full scale
+    "plus_full",        # +1.0 full scale, converted on the unity array
+    "ramp_plus",        # 5 V/us ramp out of +full scale, aimed at 45.45 LSB on the unity array
+    "minus_full",
+    "ramp_minus",       # the same out of -full scale
+    "ramp_reference",   # 2.5 V/us ramp from -60 LSB, holding about +45 LSB
+    "plus_full_again",
     "step_minus",       # step to -45 LSB as tracking starts, after +full scale
     "held_minus",       # -45 LSB again, settled
-    "minus_full",       # held -1.0 full scale
+    "minus_full_again",
     "step_plus",        # step to +45 LSB as tracking starts, after -full scale
     "held_plus",        # +45 LSB again, settled
-    "ramp_zero",        # 2.5 V/us ramp inside +-43 LSB, through 0 at the sampling instant
-    "ramp_overload",    # 5 V/us ramp out of +full scale, reaching +45 LSB at the sampling instant
 )
 
+# each case against the settled level of its sign
+STEPS = {"step_minus": "held_minus", "step_plus": "held_plus"}
+RAMPS = {"ramp_plus": "held_plus", "ramp_minus": "held_minus"}
+REFERENCE = ("ramp_reference", "held_plus")
+WINDOW_LSB = (45.0, 45.9)
+COLUMNS = ["time", "avdd", "onu", "onh", "pin", "unity", "hg"]
 
-def settling_errors(pin, output, ramp_ratio):
+# the top-plate switches disturb the plates from about 0.7 ns before their gate crosses AVDD/2
+LEAD = 1e-9
+SPAN = 2e-9
+
+
+def settling_errors(pin, output, ratios):
     """High-gain errors in volts at the sampling instants, from pin and output differentials by sample name.
 
-    Each step is held against the same level settled. The ramp out of overload is held against the linear
-    response to the same ramp: the held level, plus the slow ramp's response about zero scaled by the ratio
-    of the two slopes. The measured gain corrects small differences of the pin levels.
+    A step is held against the same level settled. A ramp is held against the linear response to the
+    same ramp: the settled level of its sign plus the lag of the reference ramp, scaled by ratios[ramp],
+    the ramp's slope over the reference ramp's. The measured gain corrects the difference of the pin
+    levels.
     """
     gain = (output["held_plus"] - output["held_minus"]) / (pin["held_plus"] - pin["held_minus"])
 
-    def linear(values):
-        return values["held_plus"] + ramp_ratio * (values["ramp_zero"] - values["zero"])
+    def departure(case, level):
+        return output[case] - output[level] - gain * (pin[case] - pin[level])
 
-    def error(case, reference, level):
-        return output[case] - reference - gain * (pin[case] - level)
-
-    return {
-        "step_minus": error("step_minus", output["held_minus"], pin["held_minus"]),
-        "step_plus": error("step_plus", output["held_plus"], pin["held_plus"]),
-        "ramp_overload": error("ramp_overload", linear(output), linear(pin)),
-    }
+    lag = departure(*REFERENCE)
+    errors = {case: departure(case, level) for case, level in STEPS.items()}
+    errors.update({case: departure(case, level) - ratios[case] * lag for case, level in RAMPS.items()})
+    return errors
 
 
-def slope(time, signal, instant, span=2e-9):
-    before, after = waves.value_at(time, signal, [instant - span, instant + span])
-    return (after - before) / (2 * span)
+def check_aim(held):
+    """Raise unless the held unity value of each ramp, in LSB, lies within the window below the threshold."""
+    low, high = WINDOW_LSB
+    for ramp in RAMPS:
+        if not low <= held[ramp] <= high:
+            raise MeasurementError(
+                f"{ramp} holds {held[ramp]:.2f} LSB on the unity array, outside {low} to {high} LSB")
 
 
-def full_scale_errors(samples):
-    """Code errors in LSB of the two full-scale samples, (x, word, gain) each, against the ideal channel."""
-    return [(word - waves.ideal_word(x)[0]) / 4 for x, word, _ in samples]
+def worst_error(errors, held):
+    """Largest |error| among the cases that the high-gain path converts, those held below the threshold."""
+    converted = [abs(value) for case, value in errors.items() if held[case] < waves.THRESHOLD_LSB]
+    if not converted:
+        raise MeasurementError("the high-gain path converts none of the cases")
+    return max(converted)
 
 
-def input_kink(pin, source):
-    """Largest deviation, in volts a side, of the full-scale pin levels from the divider of the small levels."""
-    ratio = (pin["held_plus"] - pin["held_minus"]) / (source["held_plus"] - source["held_minus"])
-    offset = pin["zero"] - ratio * source["zero"]
-    return max(abs(pin[name] - offset - ratio * source[name]) / 2 for name in ("plus_full", "minus_full"))
+def held_value(time, signal, instant):
+    """Value and slope at a sampling instant, from the trend over SPAN that ends LEAD before it."""
+    early, late = waves.value_at(time, signal, [instant - LEAD - SPAN, instant - LEAD])
+    rate = (late - early) / SPAN
+    return late + rate * LEAD, rate
+
+
+def sampling_instants(table, name):
+    """Falls of a sampler's top-plate gate through AVDD/2, one a sample."""
+    half = float(np.median(table["avdd"])) / 2
+    instants = waves.crossings(table["time"], table[name], half, falling=True)
+    if len(instants) != len(SCHEDULE):
+        raise MeasurementError(f"{len(instants)} sampling instants on {name}, where the schedule has {len(SCHEDULE)}")
+    return dict(zip(SCHEDULE, instants))
 
 
 def measure(table):
-    high = float(np.median(table["dvdd"]))
-    conversions = waves.conversions(table, high, PERIOD)
-    if len(conversions) != len(SCHEDULE):
-        raise MeasurementError(f"{len(conversions)} conversions with a word, where the schedule has {len(SCHEDULE)}")
-    instants = dict(zip(SCHEDULE, (instant for instant, _, _ in conversions)))
+    """(errors in volts, held unity values in LSB) by case."""
+    time = table["time"]
+    high_gain, unity = sampling_instants(table, "onh"), sampling_instants(table, "onu")
 
-    def at(differential):
-        return {name: float(waves.value_at(table["time"], differential, instant)) for name, instant in instants.items()}
+    def at(signal, instants):
+        return {name: held_value(time, signal, instant) for name, instant in instants.items()}
 
-    pin_differential = table["inp"] - table["inn"]
-    pin, output, source = at(pin_differential), at(table["hgp"] - table["hgn"]), at(table["srcp"] - table["srcn"])
-    slopes = [slope(table["time"], pin_differential, instants[name]) for name in ("ramp_overload", "ramp_zero")]
-    if abs(slopes[1]) < 1e5:
-        raise MeasurementError("the reference ramp is not ramping at its sampling instant")
-    errors = settling_errors(pin, output, slopes[0] / slopes[1])
-    words = {name: (word, gain) for name, (_, word, gain) in zip(SCHEDULE, conversions)}
-    full = [(pin[name] / waves.LSB, *words[name]) for name in ("plus_full", "minus_full")]
-    return errors, full_scale_errors(full), input_kink(pin, source), full
+    pin, output, held = at(table["pin"], high_gain), at(table["hg"], high_gain), at(table["unity"], unity)
+    for ramp in (REFERENCE[0], *RAMPS):
+        if abs(pin[ramp][1]) < 1e5:
+            raise MeasurementError(f"{ramp} is not ramping at its sampling instant")
+    reference = pin[REFERENCE[0]][1]
+    ratios = {ramp: pin[ramp][1] / reference for ramp in RAMPS}
+    errors = settling_errors({name: value for name, (value, _) in pin.items()},
+                             {name: value for name, (value, _) in output.items()}, ratios)
+    return errors, {case: abs(held[case][0]) / waves.LSB for case in errors}
 
 
 def report():
-    columns = ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "srcp", "srcn", "hgp", "hgn", *WORD_COLUMNS]
-    errors, full_errors, kink, full = measure(read_table(run_folder() / "settle.txt", columns))
-    for name, value in errors.items():
-        print(f"case {name}: {value * 1e3:+.3f} mV")
-    for (x, word, gain), error in zip(full, full_errors):
-        print(f"full scale {x:+8.2f} LSB: word {word:+5d} gain {gain} error {error:+.2f} LSB")
-    figure("error_mv", max(abs(value) for value in errors.values()) * 1e3)
-    figure("fullscale_error_lsb", max(abs(value) for value in full_errors))
-    figure("input_kink_mv", kink * 1e3)
+    errors, held = measure(read_table(run_folder() / "settle.txt", COLUMNS))
+    for case, value in errors.items():
+        path = "high-gain" if held[case] < waves.THRESHOLD_LSB else "unity"
+        print(f"case {case}: held {held[case]:.2f} LSB on the unity array ({path} path), "
+              f"high-gain error {value * 1e3:+.3f} mV")
+    check_aim(held)
+    figure("error_mv", worst_error(errors, held) * 1e3)
 
 
 def main():
