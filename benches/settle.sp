@@ -20,8 +20,8 @@ lesgain settle: high-gain recovery from full-scale overload, drivers, bias, samp
 .param ramp_plus={sampling(2)+shift_plus} ramp_minus={sampling(4)+shift_minus}
 
 * The linear reference ramp rises at half the slope from -60 LSB, where the high-gain path is
-* still linear, and holds about +45 LSB on the arrays. Its lag is then steady to a few uV at
-* the sampling instant, which a ramp inside +-45 LSB at full slope does not reach.
+* still linear, and holds about +45 LSB on the arrays. It has ramped for about 140 ns at its
+* sampling instant, so its lag is steady there; a ramp through zero inside +-45 LSB is too short.
 .param start={kpin*60*lsb/2} reference={sampling(5)-14n} tlinear={(aim+start)/(slope/2)}
 
 * samples: warm-up, +full, ramp out of +full, -full, ramp out of -full, reference ramp, +full,
@@ -95,6 +95,9 @@ xshift_track track trackb track_a track_ab avdd 0 lesgain_shifter
 xshift_enu enu enub enu_a enu_ab avdd 0 lesgain_shifter
 xshift_enh enh enhb enh_a enh_ab avdd 0 lesgain_shifter
 cwire_track track_a 0 40f
+
+* Every control source is referenced to ground. Complements from E sources, or from sources
+* in series with DVDD, took about 40 Newton iterations a time step.
 
 * tracking in cycles 0 to 2, unity array enabled from cycle 3
 vtrack track 0 pulse({dvdd} 0 {tc(0,3)} {tlogic} {tlogic} {11*tclk-tlogic} {tsample})
