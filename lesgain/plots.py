@@ -9,14 +9,12 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from . import settle, spectrum, sweep, waves
-from .channel import PERIOD, WORD_COLUMNS
 from .data import MeasurementError, read_table
 from .model import CONVERSION_COLUMNS, RECORD, codes_in_lsb
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZE = (6.4, 4.0)
 DPI = 100
-SETTLE_COLUMNS = ["time", "track", "valid", "gain", "dvdd", "inp", "inn", "srcp", "srcn", "hgp", "hgn", *WORD_COLUMNS]
 MODEL_SOURCE = "real-number model"
 SETTLE_SOURCE = "transistors, drivers and bias extracted, other blocks schematic"
 AUTO_COLOUR, UNITY_COLOUR = "tab:blue", "tab:orange"
@@ -152,14 +150,13 @@ def sndr_curves(sweep_file, out):
 
 
 def recovery(folder, out):
-    """High-gain output around the steps and the ramp out of full-scale overload."""
-    table = read_table(Path(folder) / "settle.txt", SETTLE_COLUMNS)
-    errors, _, _, _ = settle.measure(table)
-    high = float(np.median(table["dvdd"]))
-    instants = [instant for instant, _, _ in waves.conversions(table, high, PERIOD)]
+    """High-gain array's differential around the steps and the ramps out of full-scale overload."""
+    table = read_table(Path(folder) / "settle.txt", settle.COLUMNS)
+    errors, held = settle.measure(table)
+    instants = settle.sampling_instants(table, "onh")
     time_us = table["time"] * 1e6
-    output = table["hgp"] - table["hgn"]
-    pins = table["inp"] - table["inn"]
+    output = table["hg"]
+    pins = table["pin"]
 
     # the driver inverts, so the reference takes the sign of the output against the pins below the clamp
     linear = np.abs(waves.HIGH_GAIN * pins) < 1.0
@@ -169,16 +166,16 @@ def recovery(folder, out):
     fig, axes = figure()
     axes.plot(time_us, sign * waves.HIGH_GAIN * pins, color="0.6", linewidth=0.7, linestyle="--",
               label=f"{sign * waves.HIGH_GAIN:g} times the pins")
-    axes.plot(time_us, output, color=AUTO_COLOUR, linewidth=0.9, label="high-gain driver output")
-    sampled = waves.value_at(table["time"], output, instants)
-    axes.plot(np.array(instants) * 1e6, sampled, "v", color="k", markersize=4, label="sampling instants")
-    if len(instants) != len(settle.SCHEDULE):
-        raise MeasurementError(f"{len(instants)} sampling instants, where the settle bench has {len(settle.SCHEDULE)}")
+    axes.plot(time_us, output, color=AUTO_COLOUR, linewidth=0.9, label="high-gain array, bottom plates")
+    times = np.array([instants[name] for name in settle.SCHEDULE])
+    sampled = waves.value_at(table["time"], output, times)
+    axes.plot(times * 1e6, sampled, "v", color="k", markersize=4, label="sampling instants")
     for name in errors:
         index = settle.SCHEDULE.index(name)
-        axes.annotate(name.replace("_", " "), (instants[index] * 1e6, sampled[index]), textcoords="offset points",
+        axes.annotate(name.replace("_", " "), (times[index] * 1e6, sampled[index]), textcoords="offset points",
                       xytext=(0, 9), ha="center", fontsize=7)
-    text = ", ".join(f"{name.replace('_', ' ')} {value * 1e3:+.2f} mV" for name, value in errors.items())
+    text = ", ".join(f"{name.replace('_', ' ')} {value * 1e3:+.2f} mV" for name, value in errors.items()
+                     if held[name] < waves.THRESHOLD_LSB)
     axes.text(0.99, 0.03, f"error at the instant: {text}", transform=axes.transAxes, fontsize=7,
               ha="right", va="bottom", bbox={"facecolor": "white", "edgecolor": "0.8", "linewidth": 0.5})
     axes.set_xlim(time_us[0], time_us[-1])
