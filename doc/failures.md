@@ -211,3 +211,18 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: the model bench failed after its spectra with a timing table that held no data.
 - Cause: the run that finds the first sampling instant asked for one conversion, and the table reader needs at least two rows.
 - Fix: the timing run records two conversions.
+
+## Settle deck without its logic stuck at the first DAC edge
+- Symptom: with the comparator and the logic taken out, the settle deck needed about 40 Newton iterations a time step and stopped with "Timestep too small" at the first DAC switching, 225 ns in.
+- Cause: the complements of the DAC controls came from E sources, and then from sources in series with DVDD, so every control edge coupled the supply branch into the switches' gates.
+- Fix: every control is an independent PWL source to ground. 300 ns of the deck then take 5 s.
+
+## Held value read through the top-plate switches' turn-off
+- Symptom: read at the instant the top-plate gate crosses AVDD/2, the unity array held 249.1 LSB for an input of 246.6 LSB.
+- Cause: the top-plate switches start to move the plates about 0.7 ns before that crossing, by up to 2.7 LSB on the unity array and 4 LSB on the clamped high-gain array, depending on the level.
+- Fix: the settle bench takes each held value from the plates' trend over the 2 ns that end 1 ns before the crossing, carried forward to it, which gives 246.43 LSB.
+
+## Reference ramp still building its lag
+- Symptom: the linear reference of the settle bench, a half-slope ramp through zero inside +-43 LSB, read about 1.1 mV short of its steady lag at tt, and the slope ratio doubled that in every ramp error.
+- Cause: the ramp lasted 56 ns against a settling time constant of about 12 ns.
+- Fix: the reference starts at -60 LSB, where the high-gain path is linear, ramps for about 140 ns and holds about +45 LSB on the arrays.
