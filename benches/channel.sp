@@ -1,4 +1,4 @@
-lesgain channel: eight held levels around the switch point at one corner
+lesgain channel: eight held levels around the switch point and both full-scale samples at one corner
 .options num_threads=1 klu
 * xspice devices would cut trtol to 1 and triple the run time; 7 is the usual value
 .options xtrtol=7
@@ -14,6 +14,8 @@ lesgain channel: eight held levels around the switch point at one corner
 .param rpin=977 kpin={1+50/rpin}
 .param h1={kpin*l1*lsb/2} h2={kpin*l2*lsb/2} h3={kpin*l3*lsb/2} h4={kpin*l4*lsb/2}
 .param h5={kpin*l5*lsb/2} h6={kpin*l6*lsb/2} h7={kpin*l7*lsb/2} h8={kpin*l8*lsb/2}
+* full scale, 0.8 V differential at the pins, with the high-gain path in overload
+.param hfull={kpin*0.8/2}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -31,17 +33,19 @@ ribias ibsrc 0 10meg
 cibias ibsrc 0 1p
 vibias ibsrc ibias 0
 
-* input, 50 ohm a pin, each level held for one sample from the start of its tracking
+* input, 50 ohm a pin, each level held for one sample from the start of its tracking, then +full and -full scale
 vsrcp srcp 0 pwl(0 {vcm}
 + {tfirst+1*tsample} {vcm} {tfirst+1*tsample+edge} {vcm+h1} {tfirst+2*tsample} {vcm+h1} {tfirst+2*tsample+edge} {vcm+h2}
 + {tfirst+3*tsample} {vcm+h2} {tfirst+3*tsample+edge} {vcm+h3} {tfirst+4*tsample} {vcm+h3} {tfirst+4*tsample+edge} {vcm+h4}
 + {tfirst+5*tsample} {vcm+h4} {tfirst+5*tsample+edge} {vcm+h5} {tfirst+6*tsample} {vcm+h5} {tfirst+6*tsample+edge} {vcm+h6}
-+ {tfirst+7*tsample} {vcm+h6} {tfirst+7*tsample+edge} {vcm+h7} {tfirst+8*tsample} {vcm+h7} {tfirst+8*tsample+edge} {vcm+h8})
++ {tfirst+7*tsample} {vcm+h6} {tfirst+7*tsample+edge} {vcm+h7} {tfirst+8*tsample} {vcm+h7} {tfirst+8*tsample+edge} {vcm+h8}
++ {tfirst+9*tsample} {vcm+h8} {tfirst+9*tsample+edge} {vcm+hfull} {tfirst+10*tsample} {vcm+hfull} {tfirst+10*tsample+edge} {vcm-hfull})
 vsrcn srcn 0 pwl(0 {vcm}
 + {tfirst+1*tsample} {vcm} {tfirst+1*tsample+edge} {vcm-h1} {tfirst+2*tsample} {vcm-h1} {tfirst+2*tsample+edge} {vcm-h2}
 + {tfirst+3*tsample} {vcm-h2} {tfirst+3*tsample+edge} {vcm-h3} {tfirst+4*tsample} {vcm-h3} {tfirst+4*tsample+edge} {vcm-h4}
 + {tfirst+5*tsample} {vcm-h4} {tfirst+5*tsample+edge} {vcm-h5} {tfirst+6*tsample} {vcm-h5} {tfirst+6*tsample+edge} {vcm-h6}
-+ {tfirst+7*tsample} {vcm-h6} {tfirst+7*tsample+edge} {vcm-h7} {tfirst+8*tsample} {vcm-h7} {tfirst+8*tsample+edge} {vcm-h8})
++ {tfirst+7*tsample} {vcm-h6} {tfirst+7*tsample+edge} {vcm-h7} {tfirst+8*tsample} {vcm-h7} {tfirst+8*tsample+edge} {vcm-h8}
++ {tfirst+9*tsample} {vcm-h8} {tfirst+9*tsample+edge} {vcm-hfull} {tfirst+10*tsample} {vcm-hfull} {tfirst+10*tsample+edge} {vcm+hfull})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -77,14 +81,22 @@ cword1 word1 0 5f
 cword0 word0 0 5f
 
 .control
-save v(xdut.track) v(valid) v(gain) v(dvdd) v(avdd) v(inp) v(inn) v(ibias) v(vref)
+* the comparator's inputs on both arrays, its clock and select
+save v(xdut.track) v(valid) v(gain) v(dvdd) v(avdd) v(inp) v(inn) v(srcp) v(srcn) v(ibias) v(vref)
++ v(xdut.topup) v(xdut.topun) v(xdut.tophp) v(xdut.tophn) v(xdut.clkc_a) v(xdut.sel_a)
 + v(word10) v(word9) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 + i(vavdd) i(vdvdd) i(vvref) i(vibias)
-tran 0.1n 4.76u 0 1n
+tran 0.1n 5.62u 0 1n
 let track = v(xdut.track)
 let power = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - 0.83*i(vvref) + v(ibias)*i(vibias)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt track valid gain dvdd inp inn power word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0
+let clkc = v(xdut.clkc_a)
+let sel = v(xdut.sel_a)
+let topup = v(xdut.topup)
+let topun = v(xdut.topun)
+let tophp = v(xdut.tophp)
+let tophn = v(xdut.tophn)
+wrdata channel.txt track valid gain dvdd avdd inp inn srcp srcn power clkc sel topup topun tophp tophn word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0
 .endc
 .end
