@@ -46,14 +46,19 @@ def distortion(time, signal, frequency, periods=1):
     return thd, sndr
 
 
-def report():
-    folder = run_folder()
+def path_distortion(folder):
+    """THD in dBc of the unity path at full scale, the high-gain path at -20 dBFS and the pins at full scale."""
     columns = ["time", "pin", "hg", "unity"]
     full = read_table(folder / "distortion_full.txt", columns)
     small = read_table(folder / "distortion_small.txt", columns)
     unity_thd, _ = distortion(full["time"], full["unity"], FREQUENCY)
     hg_thd, _ = distortion(small["time"], small["hg"], FREQUENCY)
     pin_thd, _ = distortion(full["time"], full["pin"], FREQUENCY)
+    return unity_thd, hg_thd, pin_thd
+
+
+def report():
+    unity_thd, hg_thd, pin_thd = path_distortion(run_folder())
     figure("unity_thd_dbc", unity_thd)
     figure("hg_thd_dbc", hg_thd)
     figure("pin_thd_dbc", pin_thd)

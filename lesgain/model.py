@@ -1,4 +1,5 @@
-"""The model bench: block runs at one corner, the real-number model's parameters from them, and its figures."""
+"""The model bench: block runs at one corner, the real-number model's parameters from them, and its figures,
+with the channel deck's figures on transistors from its run alongside."""
 
 import math
 import os
@@ -11,7 +12,7 @@ import numpy as np
 
 from . import channel, spectrum, waves
 from .data import MeasurementError, figure, post, read_table
-from .distortion import FREQUENCY as DISTORTION_FREQUENCY, phasors
+from .distortion import FREQUENCY as DISTORTION_FREQUENCY, path_distortion, phasors
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -284,11 +285,10 @@ def comparator_parameters(corner):
             "comparator_delay_ns": max(printed(log, "delay_rise_ns"), printed(log, "delay_fall_ns"))}
 
 
-def transistor_levels(corner, run):
-    """(x in LSB, word, gain) of the channel bench's eight held levels on transistors, once its deck is done."""
+def transistor_run(corner, run):
+    """The channel deck's figures on transistors, once its deck is done."""
     corner.finish(run)
-    samples, _, _ = channel.measure(channel.read_run(corner.folder))
-    return samples
+    return channel.measure(channel.read_run(corner.folder))
 
 
 def channel_levels():
@@ -431,6 +431,10 @@ def figures(corner, channel_run):
         parameters[f"{path}_noise"] = math.hypot(parameters[f"{path}_noise_driver"], kt_c)
     parameters.update(comparator_parameters(corner))
 
+    unity_thd, hg_thd, _ = path_distortion(corner.folder)
+    figure("unity_thd_dbc", unity_thd)
+    figure("hg_thd_dbc", hg_thd)
+
     # input-referred noise, an estimate from .noise, kT/C and the comparator's integration
     for path in ("hg", "unity"):
         at_array = math.hypot(parameters[f"{path}_noise"], parameters["comparator_noise"] * total / sampled)
@@ -463,11 +467,13 @@ def figures(corner, channel_run):
         figure(f"carriers_sndr_{label}_db", spectrum.multitone_sndr(codes_in_lsb(table, mode), signal.bins))
 
     levels, raised = channel_levels()
-    transistors = transistor_levels(corner, channel_run)
     modelled = model.levels(levels, raised)
-    for level, (x, word, gain), model_word in zip(levels, transistors, modelled["word"]):
-        print(f"level {level:+6.1f} LSB: transistors {word:+5d} (gain {gain}), model {int(model_word):+5d}")
-    figure("agreement_lsb", agreement(modelled["word"], [word for _, word, _ in transistors]))
+    transistors = transistor_run(corner, channel_run)
+    channel.print_levels(transistors)
+    channel.print_figures(transistors)
+    for level, (x, word, gain), model_word in zip(levels, transistors.samples, modelled["word"]):
+        print(f"model at level {level:+6.1f} LSB: transistors {word:+5d} (gain {gain}), model {int(model_word):+5d}")
+    figure("agreement_lsb", agreement(modelled["word"], [word for _, word, _ in transistors.samples]))
 
 
 def main():

@@ -97,3 +97,20 @@ def test_missing_run_fails(tmp_path, monkeypatch):
     write(tmp_path / "distortion_full.txt", time, tone, tone, tone)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert distortion.main() != 0
+
+
+def test_path_distortion_reads_each_path_from_its_own_run(tmp_path):
+    time, tone = waveform()
+    _, unity = waveform(harmonics=[(3, -58)])
+    _, high = waveform(harmonics=[(2, -71)])
+    _, pin = waveform(harmonics=[(3, -80)])
+    write(tmp_path / "distortion_full.txt", time, pin, unity, unity)
+    write(tmp_path / "distortion_small.txt", time, tone / 10, high, tone / 10)
+    assert distortion.path_distortion(tmp_path) == pytest.approx((-58, -71, -80), abs=0.01)
+
+
+def test_path_distortion_needs_both_runs(tmp_path):
+    time, tone = waveform()
+    write(tmp_path / "distortion_small.txt", time, tone, tone, tone)
+    with pytest.raises(MeasurementError):
+        distortion.path_distortion(tmp_path)
