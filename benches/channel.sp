@@ -2,7 +2,9 @@ lesgain channel: eight held levels around the switch point and both full-scale s
 .options num_threads=1 klu
 * xspice devices would cut trtol to 1 and triple the run time; 7 is the usual value
 .options xtrtol=7
-* a 1 LSB comparator decision is only settled numerically at this tolerance; at 1e-3 it flips with the integration method
+* The comparator's regeneration and the held samples need this tolerance. At 1e-3 with chgtol 1e-15
+* a decision on 0.4 LSB reversed and a held sample moved by 1.1 LSB at ss_hot, and with chgtol 1e-16
+* the run took as many time points as here.
 .options reltol=1e-4
 
 .include ../spice/lesgain.spice
@@ -35,17 +37,17 @@ vibias ibsrc ibias 0
 
 * input, 50 ohm a pin, each level held for one sample from the start of its tracking, then +full and -full scale
 vsrcp srcp 0 pwl(0 {vcm}
-+ {tfirst+1*tsample} {vcm} {tfirst+1*tsample+edge} {vcm+h1} {tfirst+2*tsample} {vcm+h1} {tfirst+2*tsample+edge} {vcm+h2}
-+ {tfirst+3*tsample} {vcm+h2} {tfirst+3*tsample+edge} {vcm+h3} {tfirst+4*tsample} {vcm+h3} {tfirst+4*tsample+edge} {vcm+h4}
-+ {tfirst+5*tsample} {vcm+h4} {tfirst+5*tsample+edge} {vcm+h5} {tfirst+6*tsample} {vcm+h5} {tfirst+6*tsample+edge} {vcm+h6}
-+ {tfirst+7*tsample} {vcm+h6} {tfirst+7*tsample+edge} {vcm+h7} {tfirst+8*tsample} {vcm+h7} {tfirst+8*tsample+edge} {vcm+h8}
-+ {tfirst+9*tsample} {vcm+h8} {tfirst+9*tsample+edge} {vcm+hfull} {tfirst+10*tsample} {vcm+hfull} {tfirst+10*tsample+edge} {vcm-hfull})
++ {tfirst} {vcm} {tfirst+edge} {vcm+h1} {tfirst+1*tsample} {vcm+h1} {tfirst+1*tsample+edge} {vcm+h2}
++ {tfirst+2*tsample} {vcm+h2} {tfirst+2*tsample+edge} {vcm+h3} {tfirst+3*tsample} {vcm+h3} {tfirst+3*tsample+edge} {vcm+h4}
++ {tfirst+4*tsample} {vcm+h4} {tfirst+4*tsample+edge} {vcm+h5} {tfirst+5*tsample} {vcm+h5} {tfirst+5*tsample+edge} {vcm+h6}
++ {tfirst+6*tsample} {vcm+h6} {tfirst+6*tsample+edge} {vcm+h7} {tfirst+7*tsample} {vcm+h7} {tfirst+7*tsample+edge} {vcm+h8}
++ {tfirst+8*tsample} {vcm+h8} {tfirst+8*tsample+edge} {vcm+hfull} {tfirst+9*tsample} {vcm+hfull} {tfirst+9*tsample+edge} {vcm-hfull})
 vsrcn srcn 0 pwl(0 {vcm}
-+ {tfirst+1*tsample} {vcm} {tfirst+1*tsample+edge} {vcm-h1} {tfirst+2*tsample} {vcm-h1} {tfirst+2*tsample+edge} {vcm-h2}
-+ {tfirst+3*tsample} {vcm-h2} {tfirst+3*tsample+edge} {vcm-h3} {tfirst+4*tsample} {vcm-h3} {tfirst+4*tsample+edge} {vcm-h4}
-+ {tfirst+5*tsample} {vcm-h4} {tfirst+5*tsample+edge} {vcm-h5} {tfirst+6*tsample} {vcm-h5} {tfirst+6*tsample+edge} {vcm-h6}
-+ {tfirst+7*tsample} {vcm-h6} {tfirst+7*tsample+edge} {vcm-h7} {tfirst+8*tsample} {vcm-h7} {tfirst+8*tsample+edge} {vcm-h8}
-+ {tfirst+9*tsample} {vcm-h8} {tfirst+9*tsample+edge} {vcm-hfull} {tfirst+10*tsample} {vcm-hfull} {tfirst+10*tsample+edge} {vcm+hfull})
++ {tfirst} {vcm} {tfirst+edge} {vcm-h1} {tfirst+1*tsample} {vcm-h1} {tfirst+1*tsample+edge} {vcm-h2}
++ {tfirst+2*tsample} {vcm-h2} {tfirst+2*tsample+edge} {vcm-h3} {tfirst+3*tsample} {vcm-h3} {tfirst+3*tsample+edge} {vcm-h4}
++ {tfirst+4*tsample} {vcm-h4} {tfirst+4*tsample+edge} {vcm-h5} {tfirst+5*tsample} {vcm-h5} {tfirst+5*tsample+edge} {vcm-h6}
++ {tfirst+6*tsample} {vcm-h6} {tfirst+6*tsample+edge} {vcm-h7} {tfirst+7*tsample} {vcm-h7} {tfirst+7*tsample+edge} {vcm-h8}
++ {tfirst+8*tsample} {vcm-h8} {tfirst+8*tsample+edge} {vcm-hfull} {tfirst+9*tsample} {vcm-hfull} {tfirst+9*tsample+edge} {vcm+hfull})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -82,11 +84,11 @@ cword0 word0 0 5f
 
 .control
 * the comparator's inputs on both arrays, its clock and select
-save v(xdut.track) v(valid) v(gain) v(dvdd) v(avdd) v(inp) v(inn) v(srcp) v(srcn) v(ibias) v(vref)
+save v(xdut.track) v(valid) v(gain) v(dvdd) v(avdd) v(inp) v(inn) v(srcp) v(srcn) v(ibias)
 + v(xdut.topup) v(xdut.topun) v(xdut.tophp) v(xdut.tophn) v(xdut.clkc_a) v(xdut.sel_a)
 + v(word10) v(word9) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 + i(vavdd) i(vdvdd) i(vvref) i(vibias)
-tran 0.1n 5.62u 0 1n
+tran 0.1n 5.11u 0 1n
 let track = v(xdut.track)
 let power = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - 0.83*i(vvref) + v(ibias)*i(vibias)
 set wr_singlescale

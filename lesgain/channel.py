@@ -108,11 +108,11 @@ def decisions(table, instants):
         edges = clocks[(clocks > start) & (clocks < stop)]
         if edges.size != DECISIONS:
             raise MeasurementError(f"conversion {number} has {edges.size} comparator decisions, where {DECISIONS} belong")
-        high_gain = waves.value_at(time, table["sel"], edges) > high / 2
+        selected = waves.value_at(time, table["sel"], edges) > high / 2
         unity = waves.value_at(time, table["topup"] - table["topun"], edges)
-        chosen = waves.value_at(time, table["tophp"] - table["tophn"], edges)
-        found.append([("hg" if flag else "unity", float(hg if flag else u))
-                      for flag, u, hg in zip(high_gain, unity, chosen)])
+        high_gain = waves.value_at(time, table["tophp"] - table["tophn"], edges)
+        found.append([("hg", float(hg_volts)) if flag else ("unity", float(unity_volts))
+                      for flag, unity_volts, hg_volts in zip(selected, unity, high_gain)])
     return found
 
 
@@ -148,19 +148,19 @@ def smallest_inputs(conversions, scales):
 def measure(table):
     high = float(np.median(table["dvdd"]))
     conversions = waves.conversions(table, high, PERIOD)
-    expected = 1 + LEVELS + len(FULL_SCALE)
+    expected = LEVELS + len(FULL_SCALE)
     if len(conversions) != expected:
-        raise MeasurementError(f"{len(conversions)} conversions with a word, where a warm-up, {LEVELS} levels "
+        raise MeasurementError(f"{len(conversions)} conversions with a word, where {LEVELS} levels "
                                f"and {len(FULL_SCALE)} full-scale samples were run")
     instants = [instant for instant, _, _ in conversions]
     pins = waves.value_at(table["time"], table["inp"] - table["inn"], instants)
     sources = waves.value_at(table["time"], table["srcp"] - table["srcn"], instants)
     everything = [(pin / waves.LSB, word, gain) for pin, (_, word, gain) in zip(pins, conversions)]
-    levels = slice(1, 1 + LEVELS)
-    full = slice(1 + LEVELS, expected)
+    levels = slice(0, LEVELS)
+    full = slice(LEVELS, expected)
 
     samples = everything[levels]
-    start = instants[1]
+    start = instants[0]
     power = mean_power(table["time"], table["power"], start, start + LEVELS * CYCLES * PERIOD)
     kink = input_kink(pins[levels], sources[levels], pins[full], sources[full])
 
@@ -176,7 +176,7 @@ def read_run(folder):
 
 
 def labels():
-    return ["warm-up"] + [f"level {index + 1}" for index in range(LEVELS)] + [f"{name} scale" for name in FULL_SCALE]
+    return [f"level {index + 1}" for index in range(LEVELS)] + [f"{name} scale" for name in FULL_SCALE]
 
 
 def print_levels(result):

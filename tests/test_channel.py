@@ -195,7 +195,7 @@ def comparator_waves(table, found):
 
 
 def whole_run(run, count=None, full_words=None):
-    xs = [0.0] + LEVELS + FULL
+    xs = LEVELS + FULL
     samples = ideal_samples(xs)
     if full_words:
         samples[-2:] = [(x, word, 0) for (x, _, _), word in zip(samples[-2:], full_words)]
@@ -203,7 +203,7 @@ def whole_run(run, count=None, full_words=None):
     for x, word, gain in samples[:count]:
         source = 1.05 * x * LSB
         run.add(word, gain, inp=x * LSB / 2, inn=-x * LSB / 2, srcp=source / 2, srcn=-source / 2)
-        found.append(conversion("hg" if gain else "unity", x * LSB * SCALE or 1e-3, 9, 0.05 * SCALE * LSB))
+        found.append(conversion("hg" if gain else "unity", x * LSB * SCALE, 9, 0.05 * SCALE * LSB))
     table = run.table()
     table["power"] = np.full_like(table["time"], 2e-3)
     return comparator_waves(table, found)
@@ -218,7 +218,7 @@ def test_measure_reads_a_whole_run(run):
     assert result.full_errors == [0, 0]
     assert result.kink == pytest.approx(0, abs=1e-12)
     assert result.scales == {"unity": pytest.approx(SCALE), "hg": pytest.approx(SCALE)}
-    assert len(result.smallest) == 11
+    assert len(result.smallest) == 10
     assert all(entry[0] == 9 and entry[3] == pytest.approx(0.05) for entry in result.smallest)
 
 
@@ -229,7 +229,7 @@ def test_measure_reads_the_full_scale_words(run):
 
 def test_measure_refuses_a_short_run(run):
     with pytest.raises(MeasurementError):
-        channel.measure(whole_run(run, count=10))
+        channel.measure(whole_run(run, count=9))
 
 
 def test_measure_refuses_a_missing_decision(run):
