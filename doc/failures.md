@@ -88,6 +88,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Fix: `.options reltol=1e-4` in the channel and settle decks. The trapezoidal and Gear methods then give the same eight words at tt and ss_cold (worst 0.75 and 0.69 LSB), at about twice the run time.
 - Later runs: the comparator's inputs hold to about 0.1 mV until the latch moves, so no disturbance reaches it during evaluation. For about 1.2 ns at tt the drains charge through the weak tail, the step grows to 0.1 to 0.3 ns, and regeneration then takes about 0.5 ns with a time constant near 0.1 ns. The latch nodes hold about 1 fC, below the charge tolerance of 10 fC, so the truncation-error check does not see them, and one 0.29 ns step can land on the other latch state. Tighter charge tolerances did not finish, and a stronger tail (0.4 to 0.8 ns decisions at tt) raised the noise from 0.31 to about 0.4 mV with up to 2.7 mV of hysteresis on the comparator bench, so the decks stay at 1e-4.
 - Charge tolerance: at reltol 1e-3 with chgtol 1e-15 (trapezoidal) the channel bench gave the same eight words as at 1e-4 at tt in 626 CPU-s, but at ss_cold the -38.66 LSB level read -151 against -152. Gear gave the 1e-4 words at both corners, in 830 and 800 CPU-s, no faster than 1e-4, so the decks stay at 1e-4.
+- Closed: the channel deck now saves the comparator's inputs, and its script prints, for each conversion, the smallest comparator input among its decisions in LSB of that array, scaled from the array's 128-unit step (one input LSB is 0.963 LSB on the top plates at tt). At 1e-4 the decisions sort cleanly by their input, with the trip point within -0.32 to +0.94 mV at tt, -0.19 to +0.11 mV at ss_hot and -0.24 to -0.20 mV at ss_cold. At 1e-3 with chgtol 1e-15 every differing word at tt and ss_cold came from a decision within 0.13 LSB of the trip point, which is marginal, but at ss_hot a decision with +1.2 mV (0.40 LSB) at its input reversed (+43.80 LSB read 170 against 171), and a held sample moved by 1.1 LSB between two runs that differed only in their first conversion, where at 1e-4 the same two runs agree within 0.08 mV. That reversal is numerical, not marginal. With chgtol 1e-16 only decisions within 0.09 LSB differ, but the run takes as many time points as at 1e-4. The channel deck therefore stays at 1e-4 (channel deck at tt, ss_cold and ss_hot, extracted drivers, other blocks schematic). The settle deck has no comparator now and runs at 1e-3, where its cases agree with 1e-4 within 0.03 mV at tt.
 
 ## Operating points of the paths and loop benches by source stepping only
 - Symptom: every one of the 14 operating points of a paths mismatch sample failed Newton and gmin stepping and converged only by source stepping, 100 to 190 CPU-s a sample.
