@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, working concrete cases
 by hand from the specification, the plan and the locked rows. A second reading of the plan raised five
-more cases (R2-1 to R2-5), and a review of the first landed netlists and runs raised nine (R3-1 to
-R3-9). Each finding that held is listed with its fix and the run that covers it.
+more cases (R2-1 to R2-5), a review of the first landed netlists and runs raised nine (R3-1 to
+R3-9), and a review of the drawn drivers, the model and the CI run raised R4-1 to R4-4. Each finding
+that held is listed with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ R3-9). Each finding that held is listed with its fix and the run that covers it.
      - Output clamp inside the high-gain feedback, so the loop stays closed in overload. Its leakage
        should stay under 0.1 % of the feedback current over the path's range at 105 C. With the clamp
        taps at 10/34 of AVDD it is 0.092 % at 46 LSB at ss_hot (copy of the driver bench, schematic).
-     - settle bench prints input_kink_mv at +-1.0 full scale; model bench sub_sndr_db at every corner,
+     - model bench prints input_kink_mv at +-1.0 full scale from its channel deck; sub_sndr_db at every corner,
        with the pin network and the clamp taken from transistor runs at that corner
    * - DR-2
      - serious
@@ -31,7 +32,8 @@ R3-9). Each finding that held is listed with its fix and the run that covers it.
        and the conducting switch discharges the unity array through the comparator mux (4 to 13 LSB).
      - The high-gain array keeps its sampled state, with bottom plates floating, until cycle 5, and takes
        its start state only when it is chosen.
-     - settle bench, fullscale_error_lsb at +-1.0 full scale after high-gain overload
+     - channel deck in the model bench, fullscale_error_lsb at +1.0 full scale and then -1.0 full scale
+       right after it
    * - DR-3
      - serious
      - With VREF at 0.80 V the converter spans exactly full scale, so a few LSB of untrimmed offset clip a
@@ -44,7 +46,7 @@ R3-9). Each finding that held is listed with its fix and the run that covers it.
      - Shorting the comparator inputs at every switch-over discards the unity residue on the comparator's
        input capacitance, giving the unity conversion a 1 to 2 % gain error.
      - The comparator inputs are shorted only on the way to the high-gain array.
-     - channel bench prints word_ratio, and the level row holds each path's gain error
+     - model bench prints word_ratio from its channel deck, and the level row holds each path's gain error
    * - DR-5
      - serious
      - The gain-ratio budget used a superseded resistor mismatch figure and left out the heads.
@@ -102,7 +104,7 @@ R3-9). Each finding that held is listed with its fix and the run that covers it.
        because the model is built from block runs and the kink is measured below the clamp level.
      - The model takes the unity path's distortion from a transistor run of both drivers on one 50 ohm
        source with a full-scale tone near Nyquist at each corner. The kink is measured at full scale.
-     - settle bench prints input_kink_mv at +-1.0 full scale; the model bench takes the unity path's
+     - model bench prints input_kink_mv at +-1.0 full scale from its channel deck, and takes the unity path's
        third-order term and the pins in overload from the distortion deck at each corner
    * - R2-3
      - serious
@@ -181,9 +183,12 @@ R3-9). Each finding that held is listed with its fix and the run that covers it.
        of slow integration, and its nodes hold about 1 fC, below the charge tolerance, so a step of 0.3 ns
        can land on the other latch state. A stronger tail decides sooner but raises the noise by a quarter
        and shows hysteresis. At 1e-3 with a charge tolerance of 1e-15 the trapezoidal method still changed
-       one word at ss_cold, and Gear kept the words but saved no time, so the channel and settle decks stay
-       at 1e-4.
-     - channel bench words at 1e-3 and 1e-4, trapezoidal and Gear, at tt and ss_cold (doc/failures.md)
+       one word at ss_cold, and Gear kept the words but saved no time. The channel script now prints the
+       comparator's input at each conversion's closest decision. At 1e-3 a decision 0.40 LSB from its trip
+       point reversed at ss_hot, which is not marginal, so the channel deck stays at 1e-4. The settle deck
+       has no comparator now and runs at 1e-3.
+     - channel deck at 1e-3 and 1e-4 at tt, ss_cold and ss_hot, with the comparator inputs printed
+       (Design failures, A 1 LSB decision reversed in the channel); the model bench runs that deck
    * - R3-7
      - serious
      - Every operating point of a paths sample converged only by source stepping, 100 to 190 CPU-s a
@@ -210,3 +215,42 @@ R3-9). Each finding that held is listed with its fix and the run that covers it.
      - `make` and `make test` install the Python packages themselves. `make` says what it runs and prints
        the eight levels with their words and errors.
      - `make` on a clean clone
+   * - R4-1
+     - serious
+     - The settle bench's ramp out of +full scale reached 45 LSB at the pins at its sampling instant, but
+       both paths delay the signal by 12 to 17 ns, so the arrays held more and the channel converted that
+       sample on the unity path (GAIN 0, WORD +248 at tt, +280 at ss_hot). error_mv was the high-gain error
+       of a sample that the high-gain path never converts.
+     - The settle bench runs without comparator and logic and aims each ramp out of overload so that the
+       unity array holds 45.0 to 45.9 LSB, from a first short run of the same deck that reads where the
+       ramps land (path delay 12.6 ns at tt, 16.9 ns at ss_hot). Its script fails unless a ramp of each
+       sign lies in that window, and error_mv is the worst error among the cases held below the 46 LSB
+       threshold. The linear reference ramp now starts at -60 LSB and reaches a steady lag.
+     - settle bench at every corner, hg_settling row
+   * - R4-2
+     - serious
+     - The settle bench ramped only out of +full scale, while the clamp's NMOS and PMOS halves differ
+       (80 and 240 um).
+     - A second ramp out of -full scale, aimed into the same window.
+     - settle bench at every corner, case ramp_minus
+   * - R4-3
+     - serious
+     - With R4-1 the row is still missed at ss_hot, and the high-gain loop's linear crossover there is
+       13 MHz against the 20 MHz of the plan.
+     - HG_SETTLING_FIX
+     - settle bench at every corner; loop bench for the crossover and the clamped margins
+   * - R4-4
+     - serious
+     - .ci/run took 371.3 CPU-minutes, over three hours on two cores. The channel deck ran three times a
+       corner (channel bench, model bench, and the model bench of the planted array fault), and the
+       distortion deck twice.
+     - The model bench runs the channel deck and the distortion deck once a corner and prints the eight
+       levels, power, full-scale codes, input kink, agreement and unity THD from them; the channel and
+       distortion benches keep no row. The settle deck drops the comparator and logic and runs at 1e-3.
+       The planted short array weight fails an own row at tt alone (sub_adc_sndr_typical), so its rerun is
+       one model bench. The channel deck stays at 1e-4, because at 1e-3 a decision 0.40 LSB from its trip
+       point reversed at ss_hot, which the comparator inputs that the channel script now prints show to be
+       numerical (Design failures, A 1 LSB decision reversed in the channel). .ci/run samples the CPU time
+       of every process and prints it by bench and corner.
+     - .ci/run prints its CPU time and the table of CPU seconds; README run-time table
+
