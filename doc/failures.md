@@ -227,3 +227,8 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: the linear reference of the settle bench, a half-slope ramp through zero inside +-43 LSB, read about 1.1 mV short of its steady lag at tt, and the slope ratio doubled that in every ramp error.
 - Cause: the ramp lasted 56 ns against a settling time constant of about 12 ns.
 - Fix: the reference starts at -60 LSB, where the high-gain path is linear, ramps for about 140 ns and holds about +45 LSB on the arrays.
+
+## Common-mode feedback out of headroom at twice its current
+- Symptom: with the first stage and the CMFB of both drivers at twice their current, the output common mode sat 141 to 150 mV above VMID at ss_hot, and the ramp out of overload missed by as much as before (settle bench, extracted drivers).
+- Cause: twice the current through the same degeneration took the drain voltage of the CMFB tail (m11) at 1.62 V and 105 C, so the common mode rose until the sensed level gave it back, and the upper output sat that much nearer its PMOS clamp.
+- Fix: none kept. Half the degeneration brings the common mode back within 47 mV and the ramp to 3.13 mV at ss_hot, but doubles the CMFB's gain and leaves 4.9 degrees of common-mode margin at ff_cold, and a fixed sink on the CMFB node brings back the dead operating point (attempt 5 at hg_settling).
