@@ -232,3 +232,8 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: with the first stage and the CMFB of both drivers at twice their current, the output common mode sat 141 to 150 mV above VMID at ss_hot, and the ramp out of overload missed by as much as before (settle bench, extracted drivers).
 - Cause: twice the current through the same degeneration took the drain voltage of the CMFB tail (m11) at 1.62 V and 105 C, so the common mode rose until the sensed level gave it back, and the upper output sat that much nearer its PMOS clamp.
 - Fix: none kept. Half the degeneration brings the common mode back within 47 mV and the ramp to 3.13 mV at ss_hot, but doubles the CMFB's gain and leaves 4.9 degrees of common-mode margin at ff_cold, and a fixed sink on the CMFB node brings back the dead operating point (attempt 5 at hg_settling).
+
+## Full-scale alternation slews the unity driver
+- Symptom: in the channel deck, the -1.0 full-scale sample that follows a +1.0 one converts 9 LSB short at ss_hot, 4 at ss_cold and 2 at tt. The +1.0 sample, and steps of 0.8 V differential out of or into zero, land within 0.34 LSB.
+- Cause: the 1.6 V differential step switches the unity driver's input pair fully, and its output ramps at 18.9 V/us differential at ss_hot (20.5 at tt) for about 65 ns. The linear tail that follows (11.7 ns at ss_hot, 8.8 ns at tt) has not finished at the sampling instant, and the array plates lag the moving output by about 4 ns more. One-difference copies of a short settle deck rule out the pins, the high-gain driver in its clamp, the array's bottom-plate kick, the common-mode loop and the output stage.
+- Fix: open. Twice the slew rate would land within 0.5 LSB, but the pair runs in weak inversion, so more tail current raises its gm with it and breaks the delay match (skew 3.4 ns at ss_hot with 1.5 times the tail), and a narrower pair leaves the tail without headroom at ss_hot. The unity driver needs more slew at the same gm, for example a tail source with a lower saturation voltage or a large-signal slew boost. A full-scale tone near Nyquist slews at most 5 V/us differential and is not affected.
