@@ -12,8 +12,9 @@ def test_process_cpu_reads_user_and_system_ticks():
 
 
 def test_place_finds_bench_and_corner():
-    path = "/ci/build/signoff/lesgain/spec/paths/ss_hot/3/run.sp"
+    path = "/ci/build/signoff/lesgain/spec/paths/ss_hot_sample_13/run.sp"
     assert cpu_use.place(f"ngspice -b {path}") == ("lesgain", "paths", "ss_hot")
+    assert cpu_use.place("/ci/build/signoff/lesgain/spec/model/tt") == ("lesgain", "model", "tt")
     assert cpu_use.place("/ci/build/signoff/lesgain_bias/drc") == ("lesgain_bias", "drc", "")
     assert cpu_use.place("/ci/build/flow") is None
 

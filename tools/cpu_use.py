@@ -38,7 +38,8 @@ def place(text):
         return None
     config, bench, corner, check = found.groups()
     if bench:
-        return config, bench, corner
+        # mismatch samples of a corner add up under that corner
+        return config, bench, re.sub(r"_sample_\d+$", "", corner)
     return config, check, ""
 
 
