@@ -19,10 +19,11 @@ lesgain settle: high-gain recovery from full-scale overload, drivers, bias, samp
 .param tramp={(full-aim)/slope}
 .param ramp_plus={sampling(2)+shift_plus} ramp_minus={sampling(4)+shift_minus}
 
-* The linear reference ramp rises at half the slope from -60 LSB, where the high-gain path is
-* still linear, and holds about +45 LSB on the arrays. It has ramped for about 140 ns at its
-* sampling instant, so its lag is steady there; a ramp through zero inside +-45 LSB is too short.
-.param start={kpin*60*lsb/2} reference={sampling(5)-14n} tlinear={(aim+start)/(slope/2)}
+* The linear reference is the same 5 V/us ramp, begun at -64 LSB, where the high-gain path is
+* still linear, and holding about +45 LSB on the arrays. At this slope the first stage's lag is
+* no longer proportional to the slope, so a slower reference scaled up reads it short. The ramp
+* has run for about 71 ns, six time constants at ss_hot, at its sampling instant.
+.param start={kpin*64*lsb/2} reference={sampling(5)-14n} tlinear={(aim+start)/slope}
 
 * samples: warm-up, +full, ramp out of +full, -full, ramp out of -full, reference ramp, +full,
 * step to -45, -45, -full, step to +45, +45
@@ -55,14 +56,14 @@ vibias ibsrc ibias 0
 vsrcp srcp 0 pwl(0 {vcm}
 + {tc(1,0)} {vcm} {tc(1,0)+edge} {vcm+full} {ramp_plus-tramp} {vcm+full} {ramp_plus+30n} {vcm+aim-30n*slope}
 + {tc(3,0)} {vcm+aim-30n*slope} {tc(3,0)+edge} {vcm-full} {ramp_minus-tramp} {vcm-full} {ramp_minus+30n} {vcm-aim+30n*slope}
-+ {tc(4,11)} {vcm-aim+30n*slope} {tc(4,11)+edge} {vcm-start} {reference-tlinear} {vcm-start} {reference+25n} {vcm+aim+25n*slope/2}
-+ {tc(6,0)} {vcm+aim+25n*slope/2} {tc(6,0)+edge} {vcm+full} {tc(7,0)} {vcm+full} {tc(7,0)+edge} {vcm-near}
++ {tc(4,11)} {vcm-aim+30n*slope} {tc(4,11)+edge} {vcm-start} {reference-tlinear} {vcm-start} {reference+25n} {vcm+aim+25n*slope}
++ {tc(6,0)} {vcm+aim+25n*slope} {tc(6,0)+edge} {vcm+full} {tc(7,0)} {vcm+full} {tc(7,0)+edge} {vcm-near}
 + {tc(9,0)} {vcm-near} {tc(9,0)+edge} {vcm-full} {tc(10,0)} {vcm-full} {tc(10,0)+edge} {vcm+near})
 vsrcn srcn 0 pwl(0 {vcm}
 + {tc(1,0)} {vcm} {tc(1,0)+edge} {vcm-full} {ramp_plus-tramp} {vcm-full} {ramp_plus+30n} {vcm-aim+30n*slope}
 + {tc(3,0)} {vcm-aim+30n*slope} {tc(3,0)+edge} {vcm+full} {ramp_minus-tramp} {vcm+full} {ramp_minus+30n} {vcm+aim-30n*slope}
-+ {tc(4,11)} {vcm+aim-30n*slope} {tc(4,11)+edge} {vcm+start} {reference-tlinear} {vcm+start} {reference+25n} {vcm-aim-25n*slope/2}
-+ {tc(6,0)} {vcm-aim-25n*slope/2} {tc(6,0)+edge} {vcm-full} {tc(7,0)} {vcm-full} {tc(7,0)+edge} {vcm+near}
++ {tc(4,11)} {vcm+aim-30n*slope} {tc(4,11)+edge} {vcm+start} {reference-tlinear} {vcm+start} {reference+25n} {vcm-aim-25n*slope}
++ {tc(6,0)} {vcm-aim-25n*slope} {tc(6,0)+edge} {vcm-full} {tc(7,0)} {vcm-full} {tc(7,0)+edge} {vcm+near}
 + {tc(9,0)} {vcm+near} {tc(9,0)+edge} {vcm+full} {tc(10,0)} {vcm+full} {tc(10,0)+edge} {vcm-near})
 rsrcp srcp inp 50
 rsrcn srcn inn 50

@@ -16,7 +16,7 @@ SCHEDULE = (
     "ramp_plus",        # 5 V/us ramp out of +full scale, aimed at 45.45 LSB on the unity array
     "minus_full",
     "ramp_minus",       # the same out of -full scale
-    "ramp_reference",   # 2.5 V/us ramp from -60 LSB, holding about +45 LSB
+    "ramp_reference",   # the same 5 V/us ramp from -64 LSB, holding about +45 LSB
     "plus_full_again",
     "step_minus",       # step to -45 LSB as tracking starts, after +full scale
     "held_minus",       # -45 LSB again, settled

@@ -223,10 +223,10 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Cause: the top-plate switches start to move the plates about 0.7 ns before that crossing, by up to 2.7 LSB on the unity array and 4 LSB on the clamped high-gain array, depending on the level.
 - Fix: the settle bench takes each held value from the plates' trend over the 2 ns that end 1 ns before the crossing, carried forward to it, which gives 246.43 LSB.
 
-## Reference ramp still building its lag
-- Symptom: the linear reference of the settle bench, a half-slope ramp through zero inside +-43 LSB, read about 1.1 mV short of its steady lag at tt, and the slope ratio doubled that in every ramp error.
-- Cause: the ramp lasted 56 ns against a settling time constant of about 12 ns.
-- Fix: the reference starts at -60 LSB, where the high-gain path is linear, ramps for about 140 ns and holds about +45 LSB on the arrays.
+## Reference ramp that read the ramp's lag short
+- Symptom: the linear reference of the settle bench, a half-slope ramp through zero inside +-43 LSB, read about 1.1 mV short of its steady lag at tt, and the slope ratio doubled that in every ramp error. A longer half-slope ramp from -60 LSB mended that, but a driver that left its clamp at once would still have read 4.7 mV (ff_cold) to 9.7 mV (ss_hot) of error on the 5 V/us ramps (copy of the driver bench against the small-signal response).
+- Cause: the 56 ns ramp was short against a settling time constant of about 12 ns. At 5 V/us the first stage also puts about 30 % of its half tail current into Cc, and the weak-inversion pair's lag then grows faster than the slope, so twice the lag of a 2.5 V/us ramp is short of the lag at 5 V/us.
+- Fix: the reference is the same 5 V/us ramp, begun at -64 LSB, where the high-gain path is still linear, and holding about +45 LSB on the arrays after about 71 ns. The ramp errors rose from 0.99 to 6.53 mV at tt and from 11.15 to 22.58 mV at ss_hot (settle bench, extracted drivers).
 
 ## Common-mode feedback out of headroom at twice its current
 - Symptom: with the first stage and the CMFB of both drivers at twice their current, the output common mode sat 141 to 150 mV above VMID at ss_hot, and the ramp out of overload missed by as much as before (settle bench, extracted drivers).
