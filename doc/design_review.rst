@@ -225,7 +225,8 @@ that held is listed with its fix and the run that covers it.
        unity array holds 45.0 to 45.9 LSB, from a first short run of the same deck that reads where the
        ramps land (path delay 12.6 ns at tt, 16.9 ns at ss_hot). Its script fails unless a ramp of each
        sign lies in that window, and error_mv is the worst error among the cases held below the 46 LSB
-       threshold. The linear reference ramp now starts at -60 LSB and reaches a steady lag.
+       threshold. The linear reference is the same 5 V/us ramp begun at -64 LSB, where the high-gain path
+       is still linear, because the first stage's lag at that slope is no longer proportional to it.
      - settle bench at every corner, hg_settling row
    * - R4-2
      - serious
@@ -237,7 +238,14 @@ that held is listed with its fix and the run that covers it.
      - serious
      - With R4-1 the row is still missed at ss_hot, and the high-gain loop's linear crossover there is
        13 MHz against the 20 MHz of the plan.
-     - HG_SETTLING_FIX
+     - Not met. Against the same-slope reference the ramps miss by 22.6 mV at ss_hot, 11.5 mV at ss_cold,
+       6.5 mV at tt and 1.2 mV at ff_cold. Two more attempts are recorded. Clamp drains on a tap of the
+       feedback string lowered the clamped crossover but added a pole at the tap (48 degrees at ff_cold);
+       with that pole bypassed the ramp gained 1.4 mV at ss_hot. A first stage at twice the current took
+       the linear crossover to 23.5 MHz at ss_hot but left 40 degrees on the clamped loop and 5 degrees on
+       the common-mode loop at ff_cold. The clamp raises the feedback factor towards 1, so the clamped loop
+       crosses 4 to 7 times above the linear one, ff_cold then caps the linear loop near 20 MHz, and the
+       pair's gm falls by 1.6 from -40 C to 105 C. The row and driver_gbw stay open in the pending list.
      - settle bench at every corner; loop bench for the crossover and the clamped margins
    * - R4-4
      - serious

@@ -54,3 +54,5 @@ Every other loop that the first stage feeds rises with it, though. The clamped l
 A faster linear loop therefore needs the clamped loop's crossover held near today's 150 to 170 MHz at ff_cold, which means a clamped feedback factor well below 1, for example the clamp drains on a tap of the feedback string. A larger output stage is not a substitute. The CMFB must then keep its gain at twice the load current without the extra drop across its degeneration, which a wider CMFB pair does only in part (F), and the clamped common-mode path through the pair needs its own margin. The unity driver kept pace in D (its crossover 20 % above the high-gain one), so its Cc would be trimmed again for the delay skew.
 
 None of the tries keeps the stability rows, so the netlists stay as they were.
+
+The settle figures above were read against the bench's earlier reference, twice the lag of a 2.5 V/us ramp. The bench now holds each ramp against the same 5 V/us ramp begun in the linear range, which reads the base drivers at 6.53 mV at tt, 22.58 mV at ss_hot, 11.48 mV at ss_cold and 1.22 mV at ff_cold. Try D was not run again against it, and a first stage at twice the current puts half the share of its tail into Cc, so its figure there is not known.
