@@ -14,20 +14,21 @@ The channel is spice/lesgain.spice. Every analog block is a hand-written transis
 
 ## Results
 
-All figures come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c). The bias and both drivers are simulated from their extracted layout (merged as described under Layout), and the sampler, arrays, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner. The model rows come from the real-number model with the parameters of block runs at the same corner, and doc/datasheet.md gives every row at every corner.
+All figures come from the CI run of commit df32554 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c), which ended in SIGNOFF OPEN for signoff/lesgain.toml, with hg_settling its only failing row and that row in signoff/pending, and in SIGNOFF PASS for the bias and both drivers. The bias and both drivers are simulated from their extracted layout (merged as described under Layout), and the sampler, arrays, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner. The model rows come from the real-number model with the parameters of block runs at the same corner. The level, power and unity_thd rows come from the transistor runs of the channel and distortion decks inside the model bench. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | edr_gain (model) | >= 10 dB | 11.4 dB | tt | met |
 | edr_gain_stretch (model) | >= 11 dB | 11.4 dB | tt | met |
-| sub_adc_sndr (model) | >= 50 dB | 54.1 dB | ss_hot | met |
+| sub_adc_sndr (model) | >= 50 dB | 54.1 dB | ff_cold | met |
+| sub_adc_sndr_typical (model, own row) | >= 50 dB | 54.7 dB | tt | met |
 | model_agreement | <= 2 LSB | 1 LSB | ss_hot, ff_cold | met |
 | levels_typical | <= 1.5 LSB | 0.19 LSB | tt | met |
 | levels | <= 3 LSB | 1.00 LSB | ff_cold | met |
-| power | <= 6 mW | 3.13 mW | tt | met |
-| gain_ratio | <= 1.5 % | 0.28 % | ff_cold | met |
-| delay_skew | <= 0.5 ns | 0.40 ns | ss_hot | met |
-| hg_settling | <= 3.1 mV | 42.6 mV | ss_hot | open |
+| power | <= 6 mW | 3.12 mW | tt | met |
+| gain_ratio | <= 1.5 % | 0.28 % | ff_cold sample 6 | met |
+| delay_skew | <= 0.5 ns | 0.40 ns | ss_hot sample 13 | met |
+| hg_settling | <= 3.1 mV | 22.6 mV | ss_hot | open |
 | stability_hg | >= 60 deg | 62.1 deg | ff_cold | met |
 | stability_unity | >= 60 deg | 89.7 deg | ss_hot | met |
 | stability_cm | >= 45 deg | 46.1 deg | ff_cold | met |
@@ -40,7 +41,16 @@ All figures come from the CI run of commit 7ee05de (`bash .ci/run` on a clean cl
 | setup_slack | >= 0 ns | 4.50 ns | slow | met |
 | hold_slack | >= 0 ns | 0.107 ns | fast | met |
 
-The miss in hg_settling comes from the 5 V/us ramp out of full-scale overload (9.7 mV at tt, 42.6 mV at ss_hot, 16.0 mV at ss_cold and 1.9 mV at ff_cold). The steps out of overload settle within 0.09 mV at every corner, and the full-scale samples after high-gain overload convert within 1 LSB of their ideal codes (0 at three corners, 1 at ff_cold). The ramp leaves the clamp too late for the loop to build its lag, and three attempts are recorded in doc/attempts/. The high-gain loop's worst margin is at the clamped points with the array on. The linear crossover of the high-gain loop is 13 MHz at ss_hot, 17 MHz at tt and ss_cold and 21 MHz at ff_cold (read from the loop bench's responses on the extracted drivers outside CI, at commit 386334a), so below the 20 MHz of the plan except at ff_cold, because the loop is compensated for its clamped case.
+The settle bench runs both drivers, the bias, both samplers and both arrays with their controls from sources in the channel's timing. It aims a 5 V/us ramp out of +full scale and one out of -full scale so that the unity array holds 45.0 to 45.9 LSB, just under the switch point, where the high-gain path converts the sample, and holds each against the same ramp begun in the linear range. The ramps miss hg_settling by far:
+
+| Case | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ramp out of +full scale (mV) | +5.83 | +21.72 | +10.63 | +0.64 |
+| ramp out of -full scale (mV) | -6.53 | -22.58 | -11.48 | -1.22 |
+| step out of +full scale to -45 LSB (mV) | +0.00 | +0.07 | +0.05 | -0.00 |
+| step out of -full scale to +45 LSB (mV) | -0.07 | -0.11 | -0.08 | -0.02 |
+
+The clamp raises the high-gain loop's feedback factor towards 1, so the clamped loop crosses 4 to 7 times above the linear one, and holding its margin at ff_cold keeps the linear crossover at 12.8 MHz at ss_hot (16.6 MHz at tt, 17.0 at ss_cold, 20.5 at ff_cold, loop bench on the extracted drivers outside CI at commit 95c3a35), below the 20 MHz of the plan. Five attempts are recorded in doc/attempts/. The last two, clamp drains on a tap of the feedback string and a first stage at twice the current, lost the clamped or the common-mode margin at ff_cold, so the row and the crossover stay open.
 
 The model bench gives these figures without a row:
 
@@ -51,8 +61,10 @@ The model bench gives these figures without a row:
 | 100 carriers, unity path only (dB) | 46.0 | 45.1 | 45.3 | 45.2 |
 | input noise of the high-gain path (mV rms) | 0.116 | 0.133 | 0.089 | 0.101 |
 | input noise of the unity path (mV rms) | 0.384 | 0.451 | 0.290 | 0.330 |
+| full-scale code error, +1.0 then -1.0 (LSB, transistors) | 2 | 9 | 4 | 1 |
+| input kink at full scale (mV a side, transistors) | 0.022 | 0.119 | 0.049 | 0.004 |
 
-The noise figures are estimates from .noise of each driver at its array on the extracted drivers, kT/C of the array and the comparator's estimate from its integration phase, referred to the pins, because ngspice has no periodic noise analysis. The 100 carriers gain only 3 dB, because their rms (62 LSB) lies above the switch point and about half of their samples take the unity path. The logic routes as 399 sky130_fd_sc_hd cells (flow bench of the same run), and draws 0.23 mW at the fast corner with OpenSTA's default activity.
+The noise figures are estimates from .noise of each driver at its array on the extracted drivers, kT/C of the array and the comparator's estimate from its integration phase, referred to the pins, because ngspice has no periodic noise analysis. The 100 carriers gain only 3 dB, because their rms (62 LSB) lies above the switch point and about half of their samples take the unity path. The full-scale code error comes from the -1.0 sample, which the channel deck converts right after +1.0. That 1.6 V differential step slews the unity driver for about 65 ns, so it lands short at the slow corners, which is listed as open (doc/failures.md). The +1.0 sample converts within 1 LSB (exactly except at ff_cold). The logic routes as 399 sky130_fd_sc_hd cells (flow bench of the same run), and draws 0.23 mW at the fast corner with OpenSTA's default activity.
 
 At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps.
 
@@ -60,7 +72,7 @@ At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedb
 
 ### The eight held levels at typical
 
-From the channel bench of the same run at tt. Levels are placed at code centres 3 and 8 LSB either side of the switch point, and x is the pin voltage at the sampling instant. The error is on the 9-bit scale, after each path's mean offset over its own four samples is removed.
+From the channel deck of the model bench in the same run, at tt. Levels are placed at code centres 3 and 8 LSB either side of the switch point, and x is the pin voltage at the sampling instant. The error is on the 9-bit scale, after each path's mean offset over its own four samples is removed.
 
 | x at the pins (LSB) | WORD | GAIN | ideal WORD | error (LSB) |
 |---|---|---|---|---|
@@ -136,8 +148,16 @@ The bench then prints, at every corner:
 - sub_sndr_db: the unity path alone, a full-scale tone near Nyquist (bin 2003 of 4096, 978 kHz), and sub_sndr_offset_db, the same with the comparator's offset at its 3-sigma budget of 10 mV;
 - sndr_small_auto_db, sndr_small_unity_db and sndr_gain_db: a -20 dBFS tone on the same bin, in automatic mode and on the unity path alone, and their difference;
 - carriers_sndr_auto_db and carriers_sndr_unity_db: 100 equal-power QPSK carriers on odd bins spaced by 20, with their rms 12 dB below full scale, noise and distortion read from the empty bins;
-- agreement_lsb: the worst difference, on the 9-bit scale, between the model's words and the words of the channel deck on transistors at the eight held levels, which runs alongside;
+- agreement_lsb: the worst difference, on the 9-bit scale, between the model's words and the words of the channel deck on transistors at the eight held levels;
 - input_noise_hg_mv and input_noise_unity_mv: the input-referred noise of each path, an estimate from .noise of the driver at its array, kT/C of the array and the comparator's estimate, because ngspice has no periodic noise analysis.
+
+The channel deck (benches/channel.sp) runs once a corner inside the model bench, alongside its block runs. It converts the eight held levels and then +1.0 and -1.0 of full scale, and the bench prints from it, on transistors:
+
+- level_error_lsb, word_ratio and power_mw: the eight levels against the ideal channel, the ratio of the two paths' word slopes, and the power from every supply, VREF and IBIAS over the eight levels;
+- fullscale_error_lsb: the worse code error of the two full-scale samples, where the high-gain path is in overload and the unity path converts, and input_kink_mv, the pins' deviation at full scale from the divider of the small levels;
+- for each conversion, the comparator's input at its closest decision, in LSB of the array that it decided on.
+
+The distortion deck, which it also runs for the model's large-signal terms, gives unity_thd_dbc and hg_thd_dbc. The channel and distortion benches of signoff/lesgain.toml hold no row, so they run only by hand (`make` runs the channel bench).
 
 Spectra are coherent with 4096 samples, and the carriers' phases and every noise source have fixed seeds. The stimulus changes on a 5 ns grid and the drivers hold each step, which delays both paths alike by 2.5 ns and is smoothed by their poles.
 
@@ -170,23 +190,27 @@ The machine needs ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Ma
 | `make plots RUN=... SETTLE=...` | Draws doc/plots/*.png from a model bench run, doc/sweep.csv and a settle bench run |
 | `make datasheet-table VALUES=...` | Writes the per-corner table of doc/datasheet.md from the values.csv of a whole signoff run |
 
-The Python packages are in requirements.txt. `.ci/run` checks the tools, installs the packages, prints signoff/pending, runs `make test` and prints its own CPU time.
+The Python packages are in requirements.txt. `.ci/run` checks the tools, installs the packages, prints signoff/pending and runs `make test`. It samples the CPU time of every process it starts once a second (tools/cpu_use.py), and at the end prints the CPU seconds of each bench at each corner, those of the other steps and its total CPU time.
 
 ### Run times
 
-Wall time of each run in the CI run above (8 cores shared by all runs, with up to twelve simulations at once while the model bench ran its channel deck beside its block runs):
+The CI run above took 22 minutes 40 seconds on 8 cores and 105.6 CPU-minutes (6,336 CPU-s), against an aim of 30 minutes and a limit of 120 CPU-minutes. `.ci/run` sampled the CPU time of each process once a second and printed it by run folder:
 
-| Bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| model | 1077 s | 1040 s | 1066 s | 1137 s |
-| channel | 1184 s | 1090 s | 1170 s | 1240 s |
-| settle | 1138 s | 1087 s | 1134 s | 1199 s |
-| loop | 166 s | 162 s | 168 s | 138 s |
-| startup | 90 s | 91 s | 93 s | 83 s |
-| distortion | 118 s | 129 s | 120 s | 159 s |
-| paths, 20 samples in all | 286 s | 260 s | 348 s | 289 s |
+| Run | tt | ss_hot | ss_cold | ff_cold | All corners |
+|---|---|---|---|---|---|
+| model bench, with the channel and distortion decks | 828 | 787 | 835 | 830 | 3,280 |
+| settle | 196 | 180 | 186 | 218 | 780 |
+| paths, 20 samples a corner | 198 | 139 | 190 | 140 | 667 |
+| loop | 80 | 71 | 79 | 64 | 295 |
+| startup | 35 | 39 | 40 | 42 | 156 |
+| flow | | | | | 155 |
+| planted faults of signoff/lesgain.toml (the model bench at tt, and the logic bench) | | | | | 671 |
+| the three drawn cells: DRC, LVS, extraction, one bench and a planted fault each | | | | | 109 |
+| signoff's own processes, pytest, builds and shells | | | | | 49 |
+| processes shorter than a second, and the sampler's own | | | | | 174 |
+| Total | | | | | 6,336 |
 
-The logic bench took 3 s and the flow 381 s. The spec check of signoff/lesgain.toml took 2612 s, and the planted short array weight reruns the model bench at all four corners. The whole of .ci/run took 63 minutes 42 seconds and 371.3 CPU-minutes, against an aim of 30 minutes and 120 CPU-minutes. The channel deck runs three times a corner (in the channel bench, in the model bench and in the model bench of the planted fault) and the settle deck once, each at a relative tolerance of 1e-4, which one comparator decision needs (doc/failures.md), and these sixteen runs account for about 300 of those minutes.
+Figures are CPU-s. The channel deck runs once a corner, at a relative tolerance of 1e-4 that its comparator decisions need (doc/failures.md), and is the longest run inside the model bench. The settle deck has no comparator and runs at 1e-3. The planted short array weight fails a row held at tt alone, so it reruns one model bench.
 
 ## Documents
 
