@@ -71,8 +71,9 @@ that held is listed with its fix and the run that covers it.
      - serious
      - A near-Nyquist full-scale tone leaves the high-gain clip only 34 to 55 ns before a sample just
        under the threshold, which a step test does not reach.
-     - The settle bench adds a 5 V/us ramp out of overload that reaches 45 LSB at the sampling instant.
-     - settle bench, error_mv is the worst of both steps and the ramp
+     - The settle bench adds a 5 V/us ramp out of overload, aimed at the unity array's held value just
+       under the threshold since R4-1, against the same ramp begun in the linear range.
+     - settle bench, error_mv is the worst of both steps and both ramps
    * - DR-9
      - serious
      - Counting every run gives about 400 CPU-minutes, past 30 minutes of CI on 8 cores.
@@ -129,7 +130,7 @@ that held is listed with its fix and the run that covers it.
        current at full scale would pass.
      - The overload is +1.0 and -1.0 of full scale, and the output sinks are sized for full-scale current
        with margin at every corner.
-     - settle bench, error_mv and fullscale_error_lsb at +-1.0 full scale
+     - settle bench, error_mv at +-1.0 full scale; channel deck in the model bench, fullscale_error_lsb
    * - R3-1
      - serious
      - A MOSFET written with m=N gets one unit's mismatch draw, because the kit scales the draw by its
