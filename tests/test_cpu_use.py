@@ -48,3 +48,10 @@ def test_table_fails_on_an_empty_or_garbled_record(tmp_path):
     record.write_text("{not json")
     with pytest.raises(cpu_use.UseError):
         cpu_use.table(record, None)
+
+
+def test_stat_fields_skip_a_command_name_with_spaces():
+    fields = cpu_use.stat_fields("42 (tmux: server) S 7 " + " ".join(str(index) for index in range(30)))
+    assert fields[0] == "S"
+    assert fields[1] == "7"
+    assert fields[19] == "17"

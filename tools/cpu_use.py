@@ -25,9 +25,15 @@ class UseError(RuntimeError):
     """A record that can't give the table."""
 
 
+def stat_fields(stat):
+    """Fields of a /proc stat text after the command name, which may itself hold spaces and brackets;
+    fields[0] is the state."""
+    return stat[stat.rindex(")") + 2:].split()
+
+
 def process_cpu(stat):
     """User and system seconds of one process from the text of its /proc stat file."""
-    fields = stat[stat.rindex(")") + 2:].split()
+    fields = stat_fields(stat)
     return (int(fields[11]) + int(fields[12])) / TICKS
 
 
@@ -62,8 +68,7 @@ def where(pid):
 
 
 def parent(pid):
-    stat = Path("/proc", str(pid), "stat").read_text()
-    return int(stat[stat.rindex(")") + 2:].split()[1])
+    return int(stat_fields(Path("/proc", str(pid), "stat").read_text())[1])
 
 
 def descends(pid, root):
@@ -76,14 +81,20 @@ def descends(pid, root):
     return False
 
 
-def sample(seen, root):
+def sample(seen, others, root):
+    """Updates seen with the descendants of root; others keeps the processes found not to be one,
+    since a process keeps its ancestry."""
     for entry in os.scandir("/proc"):
         if not entry.name.isdigit():
             continue
         try:
             stat = Path(entry.path, "stat").read_text()
-            key = f"{entry.name}:{stat.split()[21]}"
+            # a pid and its start time name one process
+            key = f"{entry.name}:{stat_fields(stat)[19]}"
+            if key in others:
+                continue
             if key not in seen and not descends(int(entry.name), root):
+                others.add(key)
                 continue
             cpu = process_cpu(stat)
             if key not in seen:
@@ -94,15 +105,15 @@ def sample(seen, root):
 
 
 def record(path, root):
-    seen = {}
+    seen, others = {}, set()
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(True))
     signal.signal(signal.SIGINT, lambda *_: stop.append(True))
     own = f"{os.getpid()}:"
     while not stop:
-        sample(seen, root)
+        sample(seen, others, root)
         time.sleep(1.0)
-    sample(seen, root)
+    sample(seen, others, root)
     processes = [value for key, value in seen.items() if not key.startswith(own)]
     Path(path).write_text(json.dumps(processes))
 
