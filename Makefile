@@ -124,8 +124,8 @@ sweep: setup
 	python3 -m lesgain.sweep $(RUN) --workers $(WORKERS)
 
 plots: setup
-	@test -n "$(RUN)" && test -n "$(SETTLE)" || { echo "make plots RUN=<model run folder> SETTLE=<settle run folder>"; exit 1; }
-	python3 -m lesgain.plots --model $(RUN) --settle $(SETTLE)
+	@test -n "$(RUN)" && test -n "$(SETTLE)" || { echo "make plots RUN=<model run folder> SETTLE=<settle run folder> COMMIT=<their commit>"; exit 1; }
+	python3 -m lesgain.plots --model $(RUN) --settle $(SETTLE) --commit $(COMMIT)
 
 # COMMIT names the commit that the signoff run was made at
 datasheet-table:

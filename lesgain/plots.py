@@ -21,9 +21,10 @@ AUTO_COLOUR, UNITY_COLOUR = "tab:blue", "tab:orange"
 GROUP = 64
 
 
-def footer(folder, source):
-    folder = Path(folder)
-    return f"run {folder}, corner {folder.resolve().name}, {source}"
+def footer(folder, source, commit):
+    """Bench, corner and commit of a signoff run folder (.../spec/BENCH/CORNER), never its path."""
+    folder = Path(folder).resolve()
+    return f"{folder.parent.name} bench at {folder.name}, commit {commit}, {source}"
 
 
 def figure():
@@ -67,17 +68,17 @@ def spectrum_axes(axes, title):
     axes.legend(loc="lower left", fontsize=8, framealpha=0.9)
 
 
-def sub_adc(folder, out):
+def sub_adc(folder, out, commit):
     tone = spectrum.tone_bin(RECORD)
     record = record_of(model_table(folder, "unity_full"), 1)
     sndr = spectrum.tone_sndr(record, tone)
     fig, axes = figure()
     spectrum_lines(axes, record, UNITY_COLOUR, f"unity path only, 0 dBFS, SNDR {sndr:.1f} dB")
     spectrum_axes(axes, f"Sub-ADC spectrum, {spectrum.tone_frequency(tone, RECORD) / 1e6:.3f} MHz tone, {RECORD} samples")
-    return save(fig, axes, out, footer(folder, MODEL_SOURCE))
+    return save(fig, axes, out, footer(folder, MODEL_SOURCE, commit))
 
 
-def companding(folder, out):
+def companding(folder, out, commit):
     tone = spectrum.tone_bin(RECORD)
     auto = record_of(model_table(folder, "auto_small"), 0)
     unity = record_of(model_table(folder, "unity_small"), 1)
@@ -86,7 +87,7 @@ def companding(folder, out):
     spectrum_lines(axes, auto, AUTO_COLOUR, f"automatic, SNDR {sndr_auto:.1f} dB")
     spectrum_lines(axes, unity, UNITY_COLOUR, f"unity path only, SNDR {sndr_unity:.1f} dB")
     spectrum_axes(axes, f"Spectra at -20 dBFS, gain in SNDR {sndr_auto - sndr_unity:.1f} dB")
-    return save(fig, axes, out, footer(folder, MODEL_SOURCE))
+    return save(fig, axes, out, footer(folder, MODEL_SOURCE, commit))
 
 
 def floor_lines(axes, record, bins, colour):
@@ -103,7 +104,7 @@ def floor_lines(axes, record, bins, colour):
     axes.plot(centres / 1e6, 10 * np.log10(means), color="white", linewidth=0.6)
 
 
-def carriers(folder, out):
+def carriers(folder, out, commit):
     bins = spectrum.carrier_bins(RECORD)
     auto = record_of(model_table(folder, "carriers_auto"), 0)
     unity = record_of(model_table(folder, "carriers_unity"), 1)
@@ -116,7 +117,7 @@ def carriers(folder, out):
     axes.text(0.99, 0.03, f"thick lines: mean level between the carriers over {GROUP} bins", transform=axes.transAxes,
               fontsize=7, ha="right", va="bottom")
     spectrum_axes(axes, f"{spectrum.CARRIERS} QPSK carriers, {spectrum.PAPR_DB:g} dB peak to rms")
-    return save(fig, axes, out, footer(folder, MODEL_SOURCE))
+    return save(fig, axes, out, footer(folder, MODEL_SOURCE, commit))
 
 
 def sweep_source(heading):
@@ -149,7 +150,7 @@ def sndr_curves(sweep_file, out):
     return save(fig, axes, out, sweep_source(heading))
 
 
-def recovery(folder, out):
+def recovery(folder, out, commit):
     """High-gain array's differential around the steps and the ramps out of full-scale overload."""
     table = read_table(Path(folder) / "settle.txt", settle.COLUMNS)
     errors, held = settle.measure(table)
@@ -184,7 +185,7 @@ def recovery(folder, out):
     axes.set_ylabel("Differential (V)")
     axes.set_title("High-gain path recovering from full-scale overload", fontsize=10)
     axes.legend(loc="upper left", fontsize=7, framealpha=0.9)
-    return save(fig, axes, out, footer(folder, SETTLE_SOURCE))
+    return save(fig, axes, out, footer(folder, SETTLE_SOURCE, commit))
 
 
 def main(arguments=None):
@@ -193,14 +194,15 @@ def main(arguments=None):
     parser.add_argument("--settle", type=Path, required=True, help="settle run folder")
     parser.add_argument("--sweep", type=Path, default=ROOT / "doc" / "sweep.csv")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--commit", required=True, help="commit that the model and settle runs were made at")
     options = parser.parse_args(arguments)
     try:
         made = [
-            sub_adc(options.model, options.out / "sub_adc_spectrum.png"),
-            companding(options.model, options.out / "companding_spectra.png"),
-            carriers(options.model, options.out / "carriers_spectrum.png"),
+            sub_adc(options.model, options.out / "sub_adc_spectrum.png", options.commit),
+            companding(options.model, options.out / "companding_spectra.png", options.commit),
+            carriers(options.model, options.out / "carriers_spectrum.png", options.commit),
             sndr_curves(options.sweep, options.out / "sndr_level.png"),
-            recovery(options.settle, options.out / "overload_recovery.png"),
+            recovery(options.settle, options.out / "overload_recovery.png", options.commit),
         ]
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)

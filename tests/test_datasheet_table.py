@@ -42,7 +42,7 @@ def whole_run(order=1):
 
 def table_lines(tmp_path, lines, pending=("setup_slack",)):
     values = sheet.read_values(values_csv(tmp_path / "values.csv", lines))
-    text = sheet.table(ROWS, CORNERS, CELLS, values, set(pending), "build/run", "abc1234")
+    text = sheet.table(ROWS, CORNERS, CELLS, values, set(pending), "abc1234")
     return {line.split(" | ")[0].lstrip("| ").split(" (")[0]: line.split(" | ") for line in text.splitlines()
             if line.startswith("| ") and not line.startswith("| Row")}
 

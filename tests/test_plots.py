@@ -41,7 +41,7 @@ def model_run(tmp_path_factory):
 @pytest.mark.parametrize("draw, name", [(plots.sub_adc, "sub.png"), (plots.companding, "companding.png"),
                                         (plots.carriers, "carriers.png")])
 def test_spectra_of_an_ideal_channel_are_small_pictures(model_run, tmp_path, draw, name):
-    path = draw(model_run, tmp_path / name)
+    path = draw(model_run, tmp_path / name, "abc1234")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert 5_000 < path.stat().st_size < 100_000
 
@@ -59,6 +59,14 @@ def test_footer_names_the_run_and_the_source():
     assert "abc1234" in note
 
 
+def test_run_footer_names_bench_corner_and_commit_but_no_path(tmp_path):
+    folder = tmp_path / "spec" / "settle" / "ss_hot"
+    folder.mkdir(parents=True)
+    note = plots.footer(folder, plots.SETTLE_SOURCE, "abc1234")
+    assert note.startswith("settle bench at ss_hot, commit abc1234, transistors")
+    assert str(tmp_path) not in note
+
+
 def test_sweep_heading_without_its_run_fails():
     with pytest.raises(MeasurementError):
         plots.sweep_source("made by hand")
@@ -66,16 +74,16 @@ def test_sweep_heading_without_its_run_fails():
 
 def test_missing_model_table_fails(model_run, tmp_path):
     with pytest.raises(MeasurementError):
-        plots.companding(tmp_path, tmp_path / "companding.png")
+        plots.companding(tmp_path, tmp_path / "companding.png", "abc1234")
 
 
 def test_short_record_fails(tmp_path):
     table = ideal_channel(0, sweep.UNITY)
     write_table(tmp_path / "unity_full_model.txt", {"word": table["word"][:-1], "gain": table["gain"][:-1]})
     with pytest.raises(MeasurementError):
-        plots.sub_adc(tmp_path, tmp_path / "sub.png")
+        plots.sub_adc(tmp_path, tmp_path / "sub.png", "abc1234")
 
 
 def test_missing_settle_table_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        plots.recovery(tmp_path, tmp_path / "recovery.png")
+        plots.recovery(tmp_path, tmp_path / "recovery.png", "abc1234")

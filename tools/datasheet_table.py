@@ -127,9 +127,9 @@ def number(value):
     return f"{value:.3g}"
 
 
-def table(rows, corners, cells, values, pending, run, commit):
+def table(rows, corners, cells, values, pending, commit):
     header = ["Row", "Description", "Limit", *corners, "Source", "Status"]
-    lines = [f"From the values of the signoff run in {run} at commit {commit}. "
+    lines = [f"From the values of a whole signoff run at commit {commit}. "
              "Each figure is the worst at its corner, over every mismatch sample where the row has samples. "
              "The specification does not hold a row at a corner marked n/a.",
              "",
@@ -189,9 +189,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         rows, corners, cells = load_config(options.config)
-        run = options.values.parent.parent if options.values.parent.name == "spec" else options.values.parent
         text = table(rows, corners, cells, read_values(options.values), read_pending(options.pending),
-                     run, options.commit)
+                     options.commit)
         options.document.write_text(place(options.document, text))
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)

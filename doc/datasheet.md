@@ -70,7 +70,7 @@ The result of a sample appears 11 cycles (393 ns) after its sampling instant and
 Every row of the specification at each corner is given below. The source column says how each figure was simulated. Model rows come from the real-number model, whose parameters are taken at the same corner from block runs on transistors, with the bias and both drivers extracted. The channel, settle, paths, loop, distortion and startup benches simulate the bias and both drivers from their extracted layout and every other block from its schematic netlist. Logic rows come from the logic's own testbench in Icarus and from the digital flow.
 
 <!-- per-corner table: made by tools/datasheet_table.py, not edited by hand -->
-From the values of the signoff run in /work/ci-final/build/signoff/lesgain at commit df32554. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
+From the values of a whole signoff run at commit df32554. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
 
 | Row | Description | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ From the values of the signoff run in /work/ci-final/build/signoff/lesgain at co
 
 ## Typical curves
 
-The curves are drawn by `make plots` from recorded runs, and the footer of each names the run folder, the corner and whether the curve comes from the real-number model or from transistors. The model curves come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone), from its model bench at tt, whose eight held levels agree with the transistors within 0 LSB there. The recovery curve comes from the settle bench at tt of the CI run of commit df32554, which also gives the per-corner table above.
+The curves are drawn by `make plots` from recorded runs, and the footer of each names the bench, the corner, the commit and whether the curve comes from the real-number model or from transistors. The four model curves were drawn before footers named the commit, and their footers still give the run folder of that CI run. The model curves come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone), from its model bench at tt, whose eight held levels agree with the transistors within 0 LSB there. The recovery curve comes from the settle bench at tt of the CI run of commit df32554, which also gives the per-corner table above.
 
 ### Sub-ADC spectrum at full scale
 
