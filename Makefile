@@ -58,7 +58,11 @@ PYTHON_EXE ?= python3
 LAYOUT_CELLS := lesgain_bias lesgain_driver_unity lesgain_driver_hg
 
 layout:
-	$(PYTHON_EXE) layout/lesgain_cells.py build/gds $(LAYOUT_CELLS)
+	@for cell in $(LAYOUT_CELLS); do \
+		if [ -f layout/$$cell.py ]; then $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+		else $(PYTHON_EXE) layout/lesgain_cells.py build/gds $$cell || exit 1; fi; \
+	done
+	$(PYTHON_EXE) layout/head_contacts.py $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # The channel's benches simulate the drawn cells from Magic's extraction with the
 # parallel fingers and strips of each device merged, because finger by finger the
