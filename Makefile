@@ -71,6 +71,7 @@ extracted: layout
 	@for cell in $(LAYOUT_CELLS); do \
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell > /dev/null || exit 1; \
 		python3 tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+		python3 tools/couplings.py build/extracted/$$cell.spice || exit 1; \
 	done
 
 layout-images: layout
