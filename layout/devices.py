@@ -305,8 +305,9 @@ def ring(d, x1, y1, x2, y2, kind, band=0.6):
         steps = max(1, int(length / 2.0))
         for step in range(steps + 1):
             t = step * (length - 0.6) / steps + 0.3
-            cx = left + t if along else (left + right) / 2
-            cy = (bottom + top) / 2 if along else bottom + t
+            # snap the centre, as edges snapped one by one can give a 0.145 or 0.155 um cut
+            cx = snap(left + t if along else (left + right) / 2)
+            cy = snap((bottom + top) / 2 if along else bottom + t)
             d.box(VIA1, cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
         if kind == "n":
             d.box(NWELL, left - 0.4, bottom - 0.4, right + 0.4, top + 0.4)
