@@ -87,6 +87,8 @@ class Drawing:
     def via(self, x, y, low, high, narrow=False):
         """The cuts and landing pads from metal low up to metal high, centred at
         (x, y); narrow puts a via1 on a fet column's strap with a met2 pad no wider."""
+        # a centre off the grid would snap each cut edge apart and widen the cut
+        x, y = snap(x), snap(y)
         for lower in STACK[STACK.index(low):STACK.index(high)]:
             if lower == "li":
                 self.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
