@@ -55,11 +55,11 @@ xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 
 * first stage, telescopic for dc gain
-xm1 X1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=3 ad=3.691 as=3.691 pd=1.16 ps=13.89  $ the high-gain pair's current density
-xm2 X2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=3 ad=3.691 as=3.691 pd=1.16 ps=13.89
+xm1 X1 SP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=4 ad=3.691 as=3.691 pd=1.16 ps=13.89  $ the high-gain pair's current density, four fingers for a common-centroid quad
+xm2 X2 SN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=19.09 l=0.5 nf=4 ad=3.691 as=3.691 pd=1.16 ps=13.89
 xm0 TAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=21 m=21  $ 21 units, beta*gbw near the high-gain path's
-xm16 D1 VCN X1 AVSS sky130_fd_pr__nfet_01v8_lvt w=9.545 l=0.25 nf=2 ad=1.384 as=2.768 pd=0.58 ps=10.71  $ short, keeps the pole at x1 far above the clamped crossover
-xm17 D2 VCN X2 AVSS sky130_fd_pr__nfet_01v8_lvt w=9.545 l=0.25 nf=2 ad=1.384 as=2.768 pd=0.58 ps=10.71
+xm16 D1 VCN X1 AVSS sky130_fd_pr__nfet_01v8_lvt w=9.545 l=0.25 nf=4 ad=1.384 as=2.768 pd=0.58 ps=10.71  $ short, keeps the pole at x1 far above the clamped crossover; four fingers for a quad
+xm17 D2 VCN X2 AVSS sky130_fd_pr__nfet_01v8_lvt w=9.545 l=0.25 nf=4 ad=1.384 as=2.768 pd=0.58 ps=10.71
 xm20 D1 VCP Y1 AVDD sky130_fd_pr__pfet_01v8_lvt w=19.09 l=1 nf=4 ad=2.768 as=4.152 pd=1.16 ps=11.29  $ long, for output resistance
 xm21 D2 VCP Y2 AVDD sky130_fd_pr__pfet_01v8_lvt w=19.09 l=1 nf=4 ad=2.768 as=4.152 pd=1.16 ps=11.29
 xm3 Y1 CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=23 m=23  $ half the tail and m14 in cmfb diode units
@@ -77,8 +77,8 @@ xm23 VCP VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 p
 * With both outputs low the clamps drag the summing nodes below the pair's
 * threshold and the loads turn off. These sinks then pull D1 and D2 down
 * through the cascodes, so the output stage lifts the outputs out of that state.
-xm14 X1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA
-xm15 X2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm14 X1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA, two fingers for a quad
+xm15 X2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * second stage
 xm5 OUTIN D1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54  $ short, keeps the second pole high
@@ -110,8 +110,8 @@ xcref CMREF AVSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * degeneration holds the common-mode crossover near 10 MHz
 xrdeg9 CS9 CTAIL AVSS sky130_fd_pr__res_high_po w=0.69 l=40
 xrdeg10 CS10 CTAIL AVSS sky130_fd_pr__res_high_po w=0.69 l=40
-xm9 CMFB CMS CS9 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm10 CMR CMREF CS10 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 CMFB CMS CS9 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four fingers, interleaved with m10
+xm10 CMR CMREF CS10 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11 CTAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8  $ 10 uA, same unit as the tail
 xm12 CMFB CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
 xm13 CMR CMR AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
