@@ -206,6 +206,7 @@ for net in ("SP", "SN"):
     far = max(xs, key=abs) + (0.6 if net == "SN" else -0.6)
     for y in (EDGE + 0.7, EDGE - 0.7):
         d.wire("m2", 0.32, (0.0, y), (far, y))
+        drop("AVSS", 0.0, y)
 
     d.via(at(net), EDGE, "m2", "m3")
 
@@ -239,7 +240,7 @@ clamp_p = quad("mcpp", "mcpn", "pfet_01v8", 5.0, 0.15, 24,
                {"mcpp": ("SP", "AVDD", "OUTP"), "mcpn": ("SN", "AVDD", "OUTN")}, TOP, 2.0, 2.4)
 bottom, top = side_taps(clamp_p, "AVDD", "n", 14.55)
 d.box(NWELL, -15.05, bottom - 0.4, 15.05, top + 0.4)
-for corner, nets, ys in (("TL", ("SP", "OUTP"), (TOP - 0.7, TOP - 1.8)), ("TR", ("SN", "OUTN"), (TOP - 0.7, TOP - 2.9)),
+for corner, nets, ys in (("TL", ("SP", "OUTP"), (TOP - 1.8, TOP - 0.7)), ("TR", ("SN", "OUTN"), (TOP - 1.8, TOP - 2.9)),
                          ("BL", ("SN", "OUTN"), (TOP - 7.7, TOP - 8.8)), ("BR", ("SP", "OUTP"), (TOP - 9.9, TOP - 8.8))):
     for net, y in zip(nets, ys):
         rail(clamp_p[corner], net, y, at(net))
@@ -248,7 +249,7 @@ TOP = bottom - 1.9
 clamp_n = quad("mcnp", "mcnn", "nfet_01v8", 5.0, 0.15, 8,
                {"mcnp": ("SP", "AVSS", "OUTP"), "mcnn": ("SN", "AVSS", "OUTN")}, TOP, 2.0, 2.4)
 bottom, top = side_taps(clamp_n, "AVSS", "p", 7.5)
-for corner, nets, ys in (("TL", ("SP", "OUTP"), (TOP - 0.7, TOP - 1.8)), ("TR", ("SN", "OUTN"), (TOP - 0.7, TOP - 2.9)),
+for corner, nets, ys in (("TL", ("SP", "OUTP"), (TOP - 1.8, TOP - 0.7)), ("TR", ("SN", "OUTN"), (TOP - 1.8, TOP - 2.9)),
                          ("BL", ("SN", "OUTN"), (TOP - 7.7, TOP - 8.8)), ("BR", ("SP", "OUTP"), (TOP - 9.9, TOP - 8.8))):
     for net, y in zip(nets, ys):
         rail(clamp_n[corner], net, y, at(net))
@@ -278,7 +279,7 @@ cascode = quad("m16", "m17", "nfet_01v8_lvt", W16, 0.25, 2, {"m16": ("D1", "VCN"
 low = TOP - 2 * W16 - 2.4
 for corner, nets, ys in (("TL", ("D1", "X1"), (TOP - 0.3, TOP - 0.85)), ("TR", ("D2", "X2"), (TOP - 0.3, TOP - 0.85)),
                          ("BL", ("D2", "X2"), (low + W16 - 0.3, low + W16 - 0.85)),
-                         ("BR", ("D1", "X1"), (low + W16 - 1.4, low + W16 - 1.95))):
+                         ("BR", ("D1", "X1"), (low + W16 - 1.95, low + W16 - 1.4))):
     for net, y in zip(nets, ys):
         rail(cascode[corner], net, y, at(net))
 for corner, island in cascode.items():
@@ -303,13 +304,14 @@ rail(sinks["lower"], "AVSS", TOP - 6.2, 0.0)
 for island in sinks.values():
     gate(island, "VBT", -VBT)
     gate(island, "VBT", VBT)
-diode = fet(d, 7.0, TOP - 1.0, "nfet_01v8", 1.0, 3.0, ["~", "m18", "~"], ["TAIL", "TAIL", "VCN", "VCN"],
+DIODE = TOP - 7.8
+diode = fet(d, -5.08, DIODE - 1.0, "nfet_01v8", 1.0, 3.0, ["~", "m18", "~"], ["TAIL", "TAIL", "VCN", "VCN"],
             {"m18": "VCN"}, extend=(1.5, 0.0))
-rail(diode, "TAIL", TOP - 1.6, TAIL)
-rail(diode, "VCN", TOP - 2.2, VCN)
+rail(diode, "TAIL", DIODE - 1.6, -TAIL, TAIL)
+rail(diode, "VCN", DIODE - 2.2, -VCN, VCN)
 x1, x2, y = diode.bars["VCN"]
 column = diode.xs("VCN")[0]
-d.wire("m1", 0.29, (x2, y), (column, y), (column, TOP - 0.2))
+d.wire("m1", 0.29, (x2, y), (column, y), (column, DIODE - 0.2))
 
 # tail and bias units on VBT: m23 and one m0 take the odd fingers at the left ends
 PATTERN = {"upper": ["m23"] + [unit for pair in ("m0", "m11", "m0", "m0", "m0", "m11", "m0") for unit in (pair, pair)],
@@ -317,7 +319,7 @@ PATTERN = {"upper": ["m23"] + [unit for pair in ("m0", "m11", "m0", "m0", "m0", 
 DRAIN = {"m0": "TAIL", "m11": "CTAIL", "m23": "VCP"}
 for sign in (-1, 1):
     tap(d, sign * 6.2 - 0.3, TOP - 6.5, sign * 6.2 + 0.3, pair["TL"].top, "p")
-TOP = TOP - 8.0
+TOP = TOP - 11.8
 units_row = {}
 for name, top in (("upper", TOP), ("lower", TOP - 4.7)):
     fingers = PATTERN[name]
@@ -328,7 +330,7 @@ for name, top in (("upper", TOP), ("lower", TOP - 4.7)):
                           {"m0": "VBT", "m11": "VBT", "m23": "VBT"})
     island = units_row[name]
     rail(island, "TAIL", top - 0.4, -TAIL, TAIL)
-    rail(island, "CTAIL", top - 0.95, CTAIL)
+    rail(island, "CTAIL", top - 0.95, -CTAIL, CTAIL)
     rail(island, "AVSS", top - 2.05, -4.0, -2.0, 0.0, 2.0, 4.0)
     gate(island, "VBT", -VBT)
     gate(island, "VBT", VBT)
@@ -349,7 +351,7 @@ load = quad("m20", "m21", "pfet_01v8_lvt", W20, 1.0, 2, {"m20": ("D1", "VCP", "Y
             TOP, 2.0, 2.4)
 low = TOP - W20 - 2.4
 for corner, nets, ys in (("TL", ("D1", "Y1"), (TOP - 0.7, TOP - 1.8)), ("TR", ("D2", "Y2"), (TOP - 0.7, TOP - 1.8)),
-                         ("BL", ("D2", "Y2"), (low - 0.7, low - 1.8)), ("BR", ("D1", "Y1"), (low - 2.9, low - 4.0))):
+                         ("BL", ("D2", "Y2"), (low - 0.7, low - 1.8)), ("BR", ("D1", "Y1"), (low - 4.0, low - 2.9))):
     for net, y in zip(nets, ys):
         rail(load[corner], net, y, at(net))
 for island in load.values():
@@ -365,7 +367,7 @@ def loads_island(x, y, pattern):
     fingers = [LOADS[letter] for letter in pattern for _ in (0, 1)]
     columns = ["AVDD", "AVDD"] + [net for letter in pattern for net in (DRAIN[LOADS[letter]], "AVDD")] + ["AVDD"]
     return fet(d, x, y, "pfet_01v8_lvt", 0.5, 1.0, ["~"] + fingers + ["~"], columns,
-               {"m3": "CMFB", "m4": "CMFB", "m12": "CMFB"}, extend=(3.0, 0.0))
+               {"m3": "CMFB", "m4": "CMFB", "m12": "CMFB"}, extend=(3.6, 0.0))
 
 
 def mirrored(pattern):
@@ -374,21 +376,21 @@ def mirrored(pattern):
 
 TOP = low - W20 - 1.2
 rows = []
-for top, pattern, x in ((TOP, "ABABABC", -25.745), (TOP - 4.6, "BABACB", -19.17)):
+for top, pattern, x in ((TOP, "ABABABC", -25.745), (TOP - 5.2, "BABACB", -19.17)):
     width = (2 * len(pattern) + 2) * PITCH + COLUMN
     rows.append([loads_island(x, top - 0.5, pattern), loads_island(-x - width, top - 0.5, mirrored(pattern))])
 middle = fet(d, -4.015, TOP - 0.5, "pfet_01v8_lvt", 0.5, 1.0, ["~", "m3", "m19", "m19", "m4", "~"],
              ["Y1", "Y1", "AVDD", "VCN", "AVDD", "Y2", "Y2"], {"m3": "CMFB", "m4": "CMFB", "m19": "CMFB"},
-             extend=(3.0, 0.0))
+             extend=(3.6, 0.0))
 rows[0].insert(1, middle)
 d.match("m3", "m4")
-for row, top in zip(rows, (TOP, TOP - 4.6)):
-    for step, net in enumerate(("Y1", "Y2", "CMFB", "AVDD")):
+for row, top in zip(rows, (TOP, TOP - 5.2)):
+    for step, net in enumerate(("AVDD", "Y1", "CMFB", "Y2", "AVDD")):
         y = top - 0.95 - 0.55 * step
         xs = [x for island in row for x in island.xs(net)]
         for x in xs:
             d.via(x, y, "m1", "m2", narrow=True)
-        reach = {"Y1": [at("Y1")], "Y2": [at("Y2")], "CMFB": [CMFB], "AVDD": [-27.0, 27.0]}[net]
+        reach = {"Y1": [at("Y1")], "Y2": [at("Y2")], "CMFB": [-CMFB, CMFB], "AVDD": [-27.0, 27.0]}[net]
         for x in reach:
             if net == "AVDD":
                 d.via(x, y, "m1", "m2")
@@ -396,13 +398,15 @@ for row, top in zip(rows, (TOP, TOP - 4.6)):
                 drop(net, x, y)
         d.wire("m2", 0.32, (min(xs + reach), y), (max(xs + reach), y))
     for island in row:
-        gate(island, "CMFB", CMFB)
-rail(middle, "VCN", TOP - 0.95 - 0.55 * 4, -VCN, VCN)
+        for lane_x in (-CMFB, CMFB):
+            if island.columns[0] * lane_x > 0 or island is middle:
+                gate(island, "CMFB", lane_x)
+rail(middle, "VCN", TOP - 0.95 - 0.55 * 5, -VCN, VCN)
 
 # m13 and m22 diodes
-tap(d, -26.7, TOP - 8.8, 26.7, TOP - 8.4, "n")
-TOP = TOP - 10.4
-cmr = fet(d, -16.0, TOP - 0.5, "pfet_01v8_lvt", 0.5, 1.0, ["~"] + ["m13"] * 8 + ["~"],
+tap(d, -26.7, TOP - 10.0, 26.7, TOP - 9.6, "n")
+TOP = TOP - 11.6
+cmr = fet(d, -14.0, TOP - 0.5, "pfet_01v8_lvt", 0.5, 1.0, ["~"] + ["m13"] * 8 + ["~"],
           ["AVDD", "AVDD"] + ["CMR", "AVDD"] * 4 + ["AVDD"], {"m13": "CMR"}, extend=(2.0, 0.0))
 vcp = fet(d, 3.0, TOP - 0.5, "pfet_01v8_lvt", 0.5, 3.0, ["~", "m22", "~"], ["AVDD", "AVDD", "VCP", "VCP"],
           {"m22": "VCP"}, extend=(2.0, 0.0))
@@ -613,7 +617,7 @@ for index, (device, x) in enumerate((("m9", -8.1), ("m10", -3.85), ("m10", 0.4),
     amplifier[index] = fet(d, x, AMP_Y - 1.0, "nfet_01v8_lvt", 1.0, 0.5, ["~", device, device, "~"],
                            [source, source, drain, source, source], {device: gate_net}, extend=(2.5, 0.0))
 d.match("m9", "m10")
-for net, y, islands, reach in (("CMFB", AMP_Y - 1.35, (0, 3), [CMFB]), ("CMR", AMP_Y - 1.9, (1, 2), [-CMR]),
+for net, y, islands, reach in (("CMFB", AMP_Y - 1.35, (0, 3), [-CMFB, CMFB]), ("CMR", AMP_Y - 1.9, (1, 2), [-CMR, CMR]),
                                ("CS9", AMP_Y - 2.45, (0, 3), []), ("CS10", AMP_Y - 3.0, (1, 2), [])):
     xs = [x for index in islands for x in amplifier[index].xs(net)]
     for x in xs:
@@ -656,9 +660,11 @@ for net, index, sign in (("OUTN", 6, -1), ("OUTP", 12, 1)):
 x = stub(sense, 13, ENDS_Y + 0.7)
 d.wire("m2", 0.32, (x, ENDS_Y + 0.7), (CTAIL, ENDS_Y + 0.7))
 drop("CTAIL", CTAIL, ENDS_Y + 0.7)
-x = stub(sense, 1, ENDS_Y + 0.7)
-d.port("VMID", "m2", x, ENDS_Y + 0.7)
-d.wire("m2", 0.32, (x, ENDS_Y + 0.7), (x - 1.0, ENDS_Y + 0.7))
+d.wire("m2", 0.32, (-x, ENDS_Y + 0.7), (-CTAIL, ENDS_Y + 0.7))
+drop("CTAIL", -CTAIL, ENDS_Y + 0.7)
+x = stub(sense, 1, ENDS_Y + 2.1)
+d.port("VMID", "m2", x, ENDS_Y + 2.1)
+d.wire("m2", 0.32, (x, ENDS_Y + 2.1), (x - 1.0, ENDS_Y + 2.1))
 
 # reference: m10 gates, the filter cap and the string
 REF_Y = BAR + 1.4
@@ -694,6 +700,11 @@ for x in (0.0, -2.0, 2.0, -4.0, 4.0):
     low, high = spans.get(("AVSS", x), (EDGE, EDGE))
     top = EDGE + 0.7 if abs(x) < 3.0 else spans[("D2", 3.0)][1] + 0.6
     spans[("AVSS", x)] = (min(low, spans[("D2", 3.0)][0] - 0.6), max(high, top))
+
+# lanes of the common-mode nets run on both sides, so both outputs see the same
+for net, x in (("CMFB", CMFB), ("CMR", CMR), ("CTAIL", CTAIL)):
+    left, right = spans[(net, -x)], spans[(net, x)]
+    spans[(net, -x)] = spans[(net, x)] = (min(left[0], right[0]), max(left[1], right[1]))
 
 # lanes: every via2 recorded above, joined in met3; a shared position must not overlap
 by_position = {}
