@@ -184,7 +184,6 @@ def gate(island, net, lane, jog=0.0):
 
 # lanes about the axis, right-hand nets; the left-hand partner sits at -x
 LANE = {"SN": 1.0, "D2": 3.0, "X2": 5.0, "Y2": 6.0, "OUTIP": 7.0, "OUTP": 15.0}
-SHIELD = [0.0, 2.0, 4.0]
 TAIL, VCN, VCP, VBT, VBN, CMFB, CMR, CTAIL = 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0, 16.0
 
 
@@ -286,7 +285,7 @@ for corner, island in cascode.items():
     gate(island, "VCN", VCN if island.columns[0] > 0 else -VCN)
 bottom = low
 
-# m14 and m15 cross-coupled about the axis, m18 beside them
+# m14 and m15 cross-coupled about the axis, the m18 diode under them
 TOP = bottom - 2.2
 sinks = {}
 for name, top, gates, ends in (("upper", TOP, ["~", "m14", "m15", "~"], ("X1", "X2")),
@@ -560,11 +559,6 @@ def stub(heads, index, y):
     return x
 
 
-def plate_via(net, x, y):
-    # from met2 up to a cap's met4 plate
-    d.via(x, y, "m2", "m4")
-
-
 # nulling resistor ends: D1 and D2 to their lanes, ZN and ZP out to the compensation caps
 ZERO_TOP = pad(zero, 1, "t")[1] + 1.0
 for index, net, y in ((1, "D1", ZERO_TOP), (3, "D2", ZERO_TOP)):
@@ -578,7 +572,7 @@ for net, index, y, sign in (("ZN", 4, ZERO_TOP + 0.7, -1), ("ZP", 2, ZERO_TOP + 
     x = stub(zero, index, y)
     side = sign * (CAP_X - 2.2)
     d.wire("m2", 0.32, (x, y), (side, y), (side, CAP_Y + 1.0))
-    plate_via(net, side, CAP_Y + 1.0)
+    d.via(side, CAP_Y + 1.0, "m2", "m4")
     d.wire("m4", 0.5, (side, CAP_Y + 1.0), (side + sign * 2.9, CAP_Y + 1.0))
 
 # compensation caps beside the output nmos: bottom plates on the output rails of m7 and m8
@@ -673,7 +667,7 @@ d.via(x2 - 0.2, y, "m1", "m2")
 d.wire("m2", 0.32, (x2 - 0.2, y), (x2 - 0.2, REF_Y), (24.0, REF_Y))
 x = stub(sense, 16, REF_Y)
 tab, filter_plate = mim(d, 26.0, REF_Y - 26.0, 22.0, 22.0)
-plate_via("CMREF", 24.0, REF_Y)
+d.via(24.0, REF_Y, "m2", "m4")
 d.wire("m4", 0.5, (24.0, REF_Y), (24.0, REF_Y - 10.0), (filter_plate[0] + 0.5, REF_Y - 10.0))
 
 # clamp summing-node plates carry the lead caps; their top plates go to the output lanes
