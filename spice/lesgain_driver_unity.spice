@@ -1,54 +1,56 @@
 .subckt lesgain_driver_unity INP INN OUTP OUTN VMID VBN VBT AVDD AVSS
 
-* input and feedback strings, units of two 5.73 x 4.4 um strips
-xrinp1 INP rinp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp2 rinp1 rinp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp3 rinp2 rinp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp4 rinp3 rinp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp5 rinp4 rinp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp6 rinp5 rinp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp7 rinp6 rinp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp8 rinp7 rinp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp9 rinp8 rinp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp10 rinp9 rinp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp11 rinp10 rinp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinp12 rinp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn1 INN rinn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn2 rinn1 rinn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn3 rinn2 rinn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn4 rinn3 rinn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn5 rinn4 rinn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn6 rinn5 rinn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn7 rinn6 rinn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn8 rinn7 rinn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn9 rinn8 rinn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn10 rinn9 rinn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn11 rinn10 rinn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrinn12 rinn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp1 OUTP rfbp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp2 rfbp1 rfbp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp3 rfbp2 rfbp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp4 rfbp3 rfbp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp5 rfbp4 rfbp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp6 rfbp5 rfbp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp7 rfbp6 rfbp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp8 rfbp7 rfbp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp9 rfbp8 rfbp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp10 rfbp9 rfbp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp11 rfbp10 rfbp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbp12 rfbp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn1 OUTN rfbn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn2 rfbn1 rfbn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn3 rfbn2 rfbn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn4 rfbn3 rfbn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn5 rfbn4 rfbn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn6 rfbn5 rfbn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn7 rfbn6 rfbn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn8 rfbn7 rfbn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn9 rfbn8 rfbn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn10 rfbn9 rfbn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn11 rfbn10 rfbn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
-xrfbn12 rfbn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=4.4 mult=2 m=2
+* input and feedback strings, one 5.73 x 5.7 um strip a unit. The unity
+* network loads its output stage with the same resistance as the high-gain
+* one, so both loop bandwidths follow the sheet resistance alike.
+xrinp1 INP rinp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp2 rinp1 rinp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp3 rinp2 rinp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp4 rinp3 rinp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp5 rinp4 rinp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp6 rinp5 rinp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp7 rinp6 rinp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp8 rinp7 rinp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp9 rinp8 rinp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp10 rinp9 rinp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp11 rinp10 rinp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinp12 rinp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn1 INN rinn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn2 rinn1 rinn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn3 rinn2 rinn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn4 rinn3 rinn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn5 rinn4 rinn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn6 rinn5 rinn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn7 rinn6 rinn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn8 rinn7 rinn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn9 rinn8 rinn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn10 rinn9 rinn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn11 rinn10 rinn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrinn12 rinn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp1 OUTP rfbp1 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp2 rfbp1 rfbp2 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp3 rfbp2 rfbp3 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp4 rfbp3 rfbp4 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp5 rfbp4 rfbp5 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp6 rfbp5 rfbp6 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp7 rfbp6 rfbp7 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp8 rfbp7 rfbp8 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp9 rfbp8 rfbp9 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp10 rfbp9 rfbp10 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp11 rfbp10 rfbp11 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbp12 rfbp11 SP AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn1 OUTN rfbn1 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn2 rfbn1 rfbn2 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn3 rfbn2 rfbn3 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn4 rfbn3 rfbn4 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn5 rfbn4 rfbn5 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn6 rfbn5 rfbn6 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn7 rfbn6 rfbn7 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn8 rfbn7 rfbn8 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn9 rfbn8 rfbn9 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn10 rfbn9 rfbn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn11 rfbn10 rfbn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
+xrfbn12 rfbn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
 
 * cancels the feedback strings' distributed lead (N*Cu/6)
 xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
