@@ -6,10 +6,10 @@ d = Drawing("lesgain_driver_unity")
 
 # string array: 8 columns of units about the axis x = 0, 6 rows
 STRIP = 5.73
-UNIT = 2 * STRIP + STRIP_GAP
+STRIP_LENGTH = 5.7
 COLUMN_GAP = 0.6
-PITCH_X = UNIT + COLUMN_GAP
-HEIGHT = 4.4 + 2 * HEAD
+PITCH_X = STRIP + COLUMN_GAP
+HEIGHT = STRIP_LENGTH + 2 * HEAD
 ROW_GAP = 0.6
 MIDDLE = 3.6
 ARRAY_Y = 60.0
@@ -19,7 +19,7 @@ def column_x(column):
     # left edge of a column: "L4" .. "L1", "R1" .. "R4"
     side, index = column[0], int(column[1])
     right = COLUMN_GAP / 2 + (index - 1) * PITCH_X
-    return right if side == "R" else -right - UNIT
+    return right if side == "R" else -right - STRIP
 
 
 def row_y(row):
@@ -56,14 +56,14 @@ for (column, block_row), (string, first, way) in BLOCKS.items():
     for step in range(3):
         row = block_row + (step if way == "up" else 2 - step)
         x, y = column_x(column), row_y(row)
-        units[(column, row)] = (string, first + step, strips(d, x, y, STRIP, 4.4, 2, string))
+        units[(column, row)] = (string, first + step, strips(d, x, y, STRIP, STRIP_LENGTH, 1, string))
 
 # dummy strips at both ends of every row
 left_end = column_x("L4") - COLUMN_GAP - STRIP
-right_end = column_x("R4") + UNIT + COLUMN_GAP
+right_end = column_x("R4") + STRIP + COLUMN_GAP
 for row in range(6):
     for x in (left_end, right_end):
-        strips(d, x, row_y(row), STRIP, 4.4, 1)
+        strips(d, x, row_y(row), STRIP, STRIP_LENGTH, 1)
 res_implant(d, left_end, row_y(0), right_end + STRIP, row_y(2) + HEIGHT)
 res_implant(d, left_end, row_y(3), right_end + STRIP, row_y(5) + HEIGHT)
 
@@ -71,7 +71,7 @@ res_implant(d, left_end, row_y(3), right_end + STRIP, row_y(5) + HEIGHT)
 def outer(column, offset):
     # a point offset from the unit's outer edge, mirrored on the right
     x = column_x(column)
-    return x + offset if column[0] == "L" else x + UNIT - offset
+    return x + offset if column[0] == "L" else x + STRIP - offset
 
 
 # each string's units in order, and the head where the string leaves each
@@ -102,7 +102,7 @@ for string, chain in chains.items():
         ya, side_a = head(column_a, row_a, True)
         yb, side_b = head(column_b, row_b, False)
         if column_a == column_b:
-            # stacked units: a straight jumper on the outer strip
+            # stacked units: a straight jumper between the heads
             x1, x2 = sorted((outer(column_a, 1.0), outer(column_a, 3.0)))
             d.box(MET1, x1, min(ya, yb), x2, max(ya, yb))
             continue
@@ -113,7 +113,7 @@ for string, chain in chains.items():
             track = middle_base + TRACK_PITCH * MIDDLE_TRACK[name]
         points = []
         for column, y, side in ((column_a, ya, side_a), (column_b, yb, side_b)):
-            x = outer(column, 3.0 if side == "top" else 8.9)
+            x = outer(column, 1.5 if side == "top" else 4.2)
             d.wire("m1", 0.4, (x, y), (x, track))
             d.via(x, track, "m1", "m2")
             points.append(x)
@@ -733,10 +733,10 @@ def to_avdd(x, y):
     d.via(outer, y, "m2", "m3")
 
 
-def to_avss(x, y, layer="m2"):
+def to_avss(x, y, layer="m2", width=0.32):
     # out to the AVSS ring's met2 band
     edge = INNER[0] - 0.3 if x < 0 else INNER[2] + 0.3
-    d.wire(layer, 0.32, (x, y), (edge, y))
+    d.wire(layer, width, (x, y), (edge, y))
 
 
 # AVSS: array dummies along both sides, the output nmos rails and the filter cap
@@ -744,10 +744,10 @@ for sign in (-1, 1):
     strap = sign * (right_end + STRIP + 0.8)
     for row in range(6):
         for y in (row_y(row) + 0.5, row_y(row) + HEIGHT - 0.5):
-            d.wire("m1", 0.4, (strap, y), (sign * (INNER[2] + 0.3), y))
+            to_avss(strap, y, "m1", 0.4)
     for corner in (("TL", "BL") if sign < 0 else ("TR", "BR")):
         y = sink[corner].top - 1.8
-        d.wire("m2", 0.32, (sign * 11.0, y), (sign * (INNER[2] + 0.3), y))
+        to_avss(sign * 11.0, y)
 d.via(filter_plate[2] + 0.5, REF_Y - 20.0, "m2", "m3")
 to_avss(filter_plate[2] + 0.5, REF_Y - 20.0)
 
