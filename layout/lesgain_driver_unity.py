@@ -666,9 +666,9 @@ x1, x2, y = amplifier[2].bars["CMREF"]
 d.via(x2 - 0.2, y, "m1", "m2")
 d.wire("m2", 0.32, (x2 - 0.2, y), (x2 - 0.2, REF_Y), (24.0, REF_Y))
 x = stub(sense, 16, REF_Y)
-tab, filter_plate = mim(d, 26.0, REF_Y - 26.0, 22.0, 22.0)
+tab, filter_plate = mim(d, 18.0, Y, 22.0, 22.0)
 d.via(24.0, REF_Y, "m2", "m4")
-d.wire("m4", 0.5, (24.0, REF_Y), (24.0, REF_Y - 10.0), (filter_plate[0] + 0.5, REF_Y - 10.0))
+d.wire("m4", 0.5, (24.0, REF_Y), (24.0, filter_plate[3] - 0.5))
 
 # clamp summing-node plates carry the lead caps; their top plates go to the output lanes
 for net, corner, sign in (("SP", "BR", 1), ("SN", "BL", -1)):
@@ -748,8 +748,9 @@ for sign in (-1, 1):
     for corner in (("TL", "BL") if sign < 0 else ("TR", "BR")):
         y = sink[corner].top - 1.8
         to_avss(sign * 11.0, y)
-d.via(filter_plate[2] + 0.5, REF_Y - 20.0, "m2", "m3")
-to_avss(filter_plate[2] + 0.5, REF_Y - 20.0)
+FILTER_TIE = (filter_plate[1] + filter_plate[3]) / 2
+d.via(filter_plate[2] + 0.5, FILTER_TIE, "m2", "m3")
+to_avss(filter_plate[2] + 0.5, FILTER_TIE)
 
 # AVDD: the clamp well and the pmos band, at both sides
 for sign in (-1, 1):
