@@ -79,8 +79,8 @@ xm23 VCP VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 p
 * With both outputs low the clamps drag the summing nodes below the pair's
 * threshold and the loads turn off. These sinks then pull D1 and D2 down
 * through the cascodes, so the output stage lifts the outputs out of that state.
-xm14 X1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.25 uA, two fingers for a quad
-xm15 X2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm14 X1 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=2 m=2  $ 1.25 uA, two fingers in a quad with m15
+xm15 X2 VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=2 m=2
 
 * second stage
 xm5 OUTIN D1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54  $ short, keeps the second pole high
@@ -112,8 +112,8 @@ xcref CMREF AVSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * degeneration holds the common-mode crossover near 10 MHz
 xrdeg9 CS9 CTAIL AVSS sky130_fd_pr__res_high_po w=0.69 l=40
 xrdeg10 CS10 CTAIL AVSS sky130_fd_pr__res_high_po w=0.69 l=40
-xm9 CMFB CMS CS9 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four fingers, interleaved with m10
-xm10 CMR CMREF CS10 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 CMFB CMS CS9 AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4  $ four fingers, interleaved with m10
+xm10 CMR CMREF CS10 AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 xm11 CTAIL VBT AVSS AVSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=8 m=8  $ 10 uA, same unit as the tail
 xm12 CMFB CMFB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
 xm13 CMR CMR AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
