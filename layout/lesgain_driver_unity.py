@@ -565,7 +565,7 @@ for index, net, y in ((1, "D1", ZERO_TOP), (3, "D2", ZERO_TOP)):
     x = stub(zero, index, y)
     d.wire("m2", 0.32, (x, y), (at(net), y))
     drop(net, at(net), y)
-CAP = 20.4
+CAP = 21.05
 CAP_X = 21.6
 CAP_Y = sink["TL"].top - 0.7 - 1.05 - CAP
 for net, index, y, sign in (("ZN", 4, ZERO_TOP + 0.7, -1), ("ZP", 2, ZERO_TOP + 1.4, 1)):

@@ -91,10 +91,10 @@ xm8 OUTIP VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.
 * nulling resistors, zero placed for the clamped loop
 xrzn D1 ZN AVSS sky130_fd_pr__res_high_po w=1 l=5.7
 xrzp D2 ZP AVSS sky130_fd_pr__res_high_po w=1 l=5.7
-* 4 % above the high-gain path's. The heavier feedback load lowers the output
-* stage's gain, and this trim sets the two group delays equal across the corners.
-xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+* Cc 11 % above the high-gain path's sets the two group delays equal across the
+* corners (paths bench on the extracted drivers).
+xccn ZN OUTIN sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
+xccp ZP OUTIP sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
 
 * output resistors, the loop-gain probe points
 xroutp OUTIP OUTP AVSS sky130_fd_pr__res_high_po w=5.73 l=1 mult=2 m=2
