@@ -671,63 +671,6 @@ class Block:
                 sheet.box(NWELL, left - 0.4, bottom - 0.4, right + 0.4, top + 0.4)
 
 
-# lesgain_bias
-BIAS_PORTS = ["IBIAS", "VMID", "VBN", "VBT", "VCLN", "VCLP", "AVDD", "AVSS"]
-
-BIAS_FETS = [
-    # name  type               w    l     nf  units  d       g        s       b
-    ("mc0", "nfet_01v8",       10,  0.5,  2,  1,     "VBN",  "IBIAS", "NB0",  "AVSS"),
-    ("mb0", "nfet_01v8",       10,  0.5,  2,  1,     "NB0",  "VBN",   "AVSS", "AVSS"),
-    ("mc1", "nfet_01v8",       10,  0.5,  2,  1,     "VBP",  "IBIAS", "NB1",  "AVSS"),
-    ("mb1", "nfet_01v8",       10,  0.5,  2,  1,     "NB1",  "VBN",   "AVSS", "AVSS"),
-    ("mp0", "pfet_01v8",       40,  1,    8,  1,     "VBP",  "VBP",   "AVDD", "AVDD"),
-    ("mpt", "pfet_01v8",       40,  1,    8,  1,     "VBT",  "VBP",   "AVDD", "AVDD"),
-    ("mnt", "nfet_01v8",       3,   2,    1,  16,    "VBT",  "VBT",   "AVSS", "AVSS"),
-    ("mpr", "pfet_01v8",       2,   1,    1,  1,     "VCLN", "VBP",   "AVDD", "AVDD"),
-    ("mrn", "nfet_01v8",       40,  0.15, 8,  1,     "VCLN", "VCLN",  "AL",   "AVSS"),
-    ("mrp", "pfet_01v8",       120, 0.15, 24, 1,     "VCLP", "VCLP",  "AH",   "AVDD"),
-    ("mcr", "nfet_01v8",       1,   1,    1,  1,     "VCLP", "IBIAS", "NBR",  "AVSS"),
-    ("mbr", "nfet_01v8",       0.5, 0.5,  1,  1,     "NBR",  "VBN",   "AVSS", "AVSS"),
-]
-
-# rows bottom up, each group shares one diffusion and is interleaved
-BIAS_FET_ROWS = [
-    [["mb0", "mb1"], ["mc0", "mc1"], ["mbr"], ["mcr"], ["mnt"], ["mrn"]],
-    [["mp0", "mpt"], ["mpr"], ["mrp"]],
-]
-
-BIAS_RES = [
-    # name    w   l    strips  a       b
-    ("rsb",   1,  30,  1,      "IBIAS", "VBN"),
-] + [
-    (f"r{index}", 1, 2.5, 1, a, b) for index, (a, b) in enumerate(zip(
-        ["AVDD"] + [f"top{n}" for n in range(1, 7)] + ["AH"] + [f"mdh{n}" for n in range(1, 10)]
-        + ["VMID"] + [f"mdl{n}" for n in range(1, 10)] + ["AL"] + [f"bot{n}" for n in range(1, 7)],
-        [f"top{n}" for n in range(1, 7)] + ["AH"] + [f"mdh{n}" for n in range(1, 10)] + ["VMID"]
-        + [f"mdl{n}" for n in range(1, 10)] + ["AL"] + [f"bot{n}" for n in range(1, 7)] + ["AVSS"]))
-]
-
-BIAS_MIMS = [
-    # name      w   l   top     bottom
-    ("cmid",    44, 44, "VMID", "AVSS"),
-    ("cvcln",   30, 30, "VCLN", "AVSS"),
-    ("cvclp",   30, 30, "VCLP", "AVSS"),
-]
-
-
-def lesgain_bias():
-    block = Block("lesgain_bias", BIAS_PORTS)
-    fets = fet_table(BIAS_FETS)
-    for groups in BIAS_FET_ROWS:
-        block.fet_row(fets, groups)
-    block.check(fets)
-    units = res_units(BIAS_RES, longest=2.5)
-    sequence = [unit for name, *_ in BIAS_RES[1:] for unit in units[name]] + units["rsb"]
-    block.res_row(sequence, 1)
-    block.mim_row([(w, l, top, bottom) for name, w, l, top, bottom in BIAS_MIMS])
-    return block
-
-
 def string_plan(strings, rows):
     # Each row holds a stretch of two matched strings in the order P N N P, so
     # every series link spans one or three units. Rows alternate in direction,
@@ -881,84 +824,7 @@ def lesgain_driver_hg():
     return driver("lesgain_driver_hg", HG_PORTS, HG_FETS, HG_STRINGS, HG_STRING_UNIT, HG_STRING_ROWS, HG_RES, HG_MIMS)
 
 
-# lesgain_driver_unity
-UNITY_PORTS = ["INP", "INN", "OUTP", "OUTN", "VMID", "VBN", "VBT", "AVDD", "AVSS"]
-
-UNITY_FETS = [
-    # name   type                w      l     nf  units  d        g        s       b
-    ("m1",   "nfet_01v8_lvt",    19.09, 0.5,  3,  1,     "X1",    "SP",    "TAIL", "AVSS"),
-    ("m2",   "nfet_01v8_lvt",    19.09, 0.5,  3,  1,     "X2",    "SN",    "TAIL", "AVSS"),
-    ("m0",   "nfet_01v8",        3,     2,    1,  21,    "TAIL",  "VBT",   "AVSS", "AVSS"),
-    ("m16",  "nfet_01v8_lvt",    9.545, 0.25, 2,  1,     "D1",    "VCN",   "X1",   "AVSS"),
-    ("m17",  "nfet_01v8_lvt",    9.545, 0.25, 2,  1,     "D2",    "VCN",   "X2",   "AVSS"),
-    ("m20",  "pfet_01v8_lvt",    19.09, 1,    4,  1,     "D1",    "VCP",   "Y1",   "AVDD"),
-    ("m21",  "pfet_01v8_lvt",    19.09, 1,    4,  1,     "D2",    "VCP",   "Y2",   "AVDD"),
-    ("m3",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "Y1",    "CMFB",  "AVDD", "AVDD"),
-    ("m4",   "pfet_01v8_lvt",    0.5,   1,    1,  23,    "Y2",    "CMFB",  "AVDD", "AVDD"),
-    ("m18",  "nfet_01v8",        1,     3,    1,  1,     "VCN",   "VCN",   "TAIL", "AVSS"),
-    ("m19",  "pfet_01v8_lvt",    0.5,   1,    1,  2,     "VCN",   "CMFB",  "AVDD", "AVDD"),
-    ("m22",  "pfet_01v8_lvt",    0.5,   3,    1,  1,     "VCP",   "VCP",   "AVDD", "AVDD"),
-    ("m23",  "nfet_01v8",        3,     2,    1,  1,     "VCP",   "VBT",   "AVSS", "AVSS"),
-    ("m14",  "nfet_01v8",        3,     2,    1,  1,     "X1",    "VBT",   "AVSS", "AVSS"),
-    ("m15",  "nfet_01v8",        3,     2,    1,  1,     "X2",    "VBT",   "AVSS", "AVSS"),
-    ("m5",   "pfet_01v8",        120,   0.15, 24, 1,     "OUTIN", "D1",    "AVDD", "AVDD"),
-    ("m6",   "pfet_01v8",        120,   0.15, 24, 1,     "OUTIP", "D2",    "AVDD", "AVDD"),
-    ("m7",   "nfet_01v8",        160,   0.5,  16, 1,     "OUTIN", "VBN",   "AVSS", "AVSS"),
-    ("m8",   "nfet_01v8",        160,   0.5,  16, 1,     "OUTIP", "VBN",   "AVSS", "AVSS"),
-    ("m9",   "nfet_01v8_lvt",    4,     0.5,  1,  1,     "CMFB",  "CMS",   "CS9",  "AVSS"),
-    ("m10",  "nfet_01v8_lvt",    4,     0.5,  1,  1,     "CMR",   "CMREF", "CS10", "AVSS"),
-    ("m11",  "nfet_01v8",        3,     2,    1,  8,     "CTAIL", "VBT",   "AVSS", "AVSS"),
-    ("m12",  "pfet_01v8_lvt",    0.5,   1,    1,  8,     "CMFB",  "CMFB",  "AVDD", "AVDD"),
-    ("m13",  "pfet_01v8_lvt",    0.5,   1,    1,  8,     "CMR",   "CMR",   "AVDD", "AVDD"),
-    ("mcnp", "nfet_01v8",        80,    0.15, 16, 1,     "SP",    "AVSS",  "OUTP", "AVSS"),
-    ("mcnn", "nfet_01v8",        80,    0.15, 16, 1,     "SN",    "AVSS",  "OUTN", "AVSS"),
-    ("mcpp", "pfet_01v8",        240,   0.15, 48, 1,     "SP",    "AVDD",  "OUTP", "AVDD"),
-    ("mcpn", "pfet_01v8",        240,   0.15, 48, 1,     "SN",    "AVDD",  "OUTN", "AVDD"),
-]
-
-UNITY_STRINGS = {
-    # name   units  first   last
-    "rinp": (12,    "INP",  "SP"),
-    "rinn": (12,    "INN",  "SN"),
-    "rfbp": (12,    "SP",   "OUTP"),
-    "rfbn": (12,    "SN",   "OUTN"),
-}
-UNITY_STRING_UNIT = (5.73, 4.4, 2)
-UNITY_STRING_ROWS = [(("rinp", "rinn"), 6)] * 2 + [(("rfbp", "rfbn"), 6)] * 2
-
-UNITY_RES = [
-    # name     w     l    strips  a        b
-    ("rzn",    1,    5.7, 1,      "D1",    "ZN"),
-    ("rzp",    1,    5.7, 1,      "D2",    "ZP"),
-    ("routp",  5.73, 1,   2,      "OUTIP", "OUTP"),
-    ("routn",  5.73, 1,   2,      "OUTIN", "OUTN"),
-    ("rcmp",   0.69, 80,  1,      "OUTP",  "CMS"),
-    ("rcmn",   0.69, 80,  1,      "OUTN",  "CMS"),
-    ("rref",   0.69, 100, 1,      "VMID",  "CMREF"),
-    ("rdeg9",  0.69, 40,  1,      "CS9",   "CTAIL"),
-    ("rdeg10", 0.69, 40,  1,      "CS10",  "CTAIL"),
-]
-
-UNITY_MIMS = [
-    # name     w     l     top      bottom
-    ("cleadp", 2.65, 2.65, "OUTP",  "SP"),
-    ("cleadn", 2.65, 2.65, "OUTN",  "SN"),
-    ("ccn",    20.4, 20.4, "ZN",    "OUTIN"),
-    ("ccp",    20.4, 20.4, "ZP",    "OUTIP"),
-    ("ccmp",   4,    4,    "OUTP",  "CMS"),
-    ("ccmn",   4,    4,    "OUTN",  "CMS"),
-    ("cref",   22,   22,   "CMREF", "AVSS"),
-]
-
-
-def lesgain_driver_unity():
-    return driver("lesgain_driver_unity", UNITY_PORTS, UNITY_FETS, UNITY_STRINGS, UNITY_STRING_UNIT, UNITY_STRING_ROWS,
-                  UNITY_RES, UNITY_MIMS)
-
-
 CELLS = {
-    "lesgain_bias": lesgain_bias,
-    "lesgain_driver_unity": lesgain_driver_unity,
     "lesgain_driver_hg": lesgain_driver_hg,
 }
 
