@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, working concrete cases
 by hand from the specification, the plan and the locked rows. A second reading of the plan raised five
 more cases (R2-1 to R2-5), a review of the first landed netlists and runs raised nine (R3-1 to
-R3-9), and a review of the drawn drivers, the model and the CI run raised R4-1 to R4-4. Each finding
-that held is listed with its fix and the run that covers it.
+R3-9), a review of the drawn drivers, the model and the CI run raised R4-1 to R4-4, and a layout
+review of the three drawn cells raised R4-5 to R4-11, measured from the GDS and Magic's extraction of
+commit 57050c8. Each finding that held is listed with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -262,4 +263,69 @@ that held is listed with its fix and the run that covers it.
        numerical (Design failures, A 1 LSB decision reversed in the channel). .ci/run samples the CPU time
        of every process and prints it by bench and corner.
      - .ci/run prints its CPU time and the table of CPU seconds; README run-time table
-
+   * - R4-5
+     - serious
+     - Matched groups that were not common-centroid: odd finger counts placed AAABBB or AABB, for
+       example the unity input pair 3.06 um apart, the bias mirror mb0/mb1 1.58 um and the cascodes
+       mc0/mc1 2.27 um apart.
+     - Every matched group of the bias and the unity driver has a written-out pattern, cross-coupled
+       quads about the cell's axis or interleaved rows, and the layout script registers each group and
+       fails if any two centroids differ by more than one 5 nm grid step. Odd counts became even with W
+       and L kept (unity m1/m2 nf 3 to 4, m16/m17 2 to 4, m14/m15 and m9/m10 as parallel fingers). The
+       high-gain driver is still drawn by the old script (open, see R4-9).
+     - ``make layout`` prints every group's centroid; all spreads are 0.0000 um except the unity m3/m4
+       (23 units each) at 0.0004 um
+   * - R4-6
+     - moderate
+     - No transistor island had dummy fingers.
+     - A dummy finger at each end of every island, its gate, drain and source tied to the island's end
+       net, and dummy strips at both ends of every resistor row, in the bias and the unity driver. LVS
+       drops the shorted dummies, and the merged netlists keep them as off devices with their junctions.
+     - ``signoff run`` of signoff/lesgain_bias.toml and signoff/lesgain_driver_unity.toml (DRC, LVS)
+   * - R4-7
+     - serious
+     - Uneven P and N routes: SN to OUTIP 8.5 fF against SP to OUTIN 0.3 fF, a positive feedback onto one
+       summing node, and SP to TAIL 10.4 against SN to TAIL 4.1 fF.
+     - The unity driver is mirrored about a vertical axis, devices and routes, with AVSS lanes on both
+       sides of SP, SN, D1 and D2 and the output trunks kept apart from the summing nodes. SN to OUTIP
+       and SP to OUTIN are both 0.00 fF, and the largest P-to-N difference is 0.83 fF (AVSS to OUTIN
+       and OUTIP). The high-gain driver keeps the old routes (open).
+     - tools/couplings.py in ``make extracted``, printed by CI for each cell
+   * - R4-8
+     - serious
+     - The input and feedback resistors were not common-centroid with each other (centroids 26.9 um
+       apart in the unity driver), so the gain followed any gradient between them.
+     - The unity driver's four strings sit in one array of three-unit blocks, mirrored about the axis,
+       with all four centroids at one point and a dummy strip at both ends of every row.
+     - ``make layout`` (rinp/rinn/rfbp/rfbn spread 0.0000 um); the high-gain array is open
+   * - R4-9
+     - moderate
+     - One 971-line script drew all three cells with a general channel router, a common-centroid
+       generator and a string planner.
+     - layout/devices.py holds the shared device drawings (fet island with end dummies, strip unit,
+       mim, tap, ring, via, wire) and the centroid check. The bias and the unity driver each have a
+       script of their own with their patterns and routes written out. The high-gain driver is still
+       drawn by layout/lesgain_cells.py, cut to that cell. Its redraw in its own script passed DRC, LVS
+       and its planted fault but lost the common-mode margin (39.8 degrees at tt, 30.6 at ff_cold), and
+       its clamped loop at ss_cold could not be measured, so it was not landed (Design failures, The
+       high-gain redraw's common-mode margin).
+     - open in signoff/pending as driver_hg_redraw
+   * - R4-10
+     - serious
+     - A res_high_po head drawn with no licon passed DRC and LVS, because Magic takes poly under the RPM
+       implant outside the resistor marker as a contact; on silicon that unit is open.
+     - layout/head_contacts.py, run by ``make layout`` over the three cells, fails on any head that
+       touches no licon. A deliberate bare head (tests/faults/bare_head.patch) is planted in a copy of
+       the bias drawing.
+     - tests/test_head_contacts.py: the drawn cells pass with 80, 180 and 528 heads read, and the
+       planted head is named at (106.000, 16.040) um
+   * - R4-11
+     - moderate
+     - Each guard ring was tied at one point, about half of the high-gain cell was empty, and the layout
+       images showed no cell name or scale.
+     - Each ring carries a met2 band tied to its met1 by via1 every 2 um, and the supply lands on each
+       side at several points: the bias's p ring on all four sides and its n ring every 10 to 12 um from
+       an AVDD frame in met4, the unity driver's rings at 24 points on AVSS and 8 on AVDD. The
+       bias shrank from 16,962 to 8,037 um2 and the unity driver from 69,481 to 28,524 um2. The images
+       carry the cell's name, size and a scale bar. The high-gain cell is unchanged (open).
+     - ``make layout-images``; README, Layout

@@ -14,27 +14,27 @@ The channel is spice/lesgain.spice. Every analog block is a hand-written transis
 
 ## Results
 
-All figures come from the CI run of commit df32554 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c), which ended in SIGNOFF OPEN for signoff/lesgain.toml, with hg_settling its only failing row and that row in signoff/pending, and in SIGNOFF PASS for the bias and both drivers. The bias and both drivers are simulated from their extracted layout (merged as described under Layout), and the sampler, arrays, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner. The model rows come from the real-number model with the parameters of block runs at the same corner. The level, power and unity_thd rows come from the transistor runs of the channel and distortion decks inside the model bench. doc/datasheet.md gives every row at every corner.
+All figures come from the CI run of commit 12c2e06 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration with signoff 1.6c), which ended in SIGNOFF OPEN for signoff/lesgain.toml, with hg_settling its only failing row and that row in signoff/pending, and in SIGNOFF PASS for the bias and both drivers. The bias and both drivers are simulated from their extracted layout (merged as described under Layout), and the sampler, arrays, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low), with DVDD crossed against AVDD. Rows with mismatch ran 20 fixed-seed samples at each corner. The model rows come from the real-number model with the parameters of block runs at the same corner. The level, power and unity_thd rows come from the transistor runs of the channel and distortion decks inside the model bench. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | edr_gain (model) | >= 10 dB | 11.4 dB | tt | met |
 | edr_gain_stretch (model) | >= 11 dB | 11.4 dB | tt | met |
-| sub_adc_sndr (model) | >= 50 dB | 54.1 dB | ff_cold | met |
-| sub_adc_sndr_typical (model, own row) | >= 50 dB | 54.7 dB | tt | met |
-| model_agreement | <= 2 LSB | 1 LSB | ss_hot, ff_cold | met |
-| levels_typical | <= 1.5 LSB | 0.19 LSB | tt | met |
-| levels | <= 3 LSB | 1.00 LSB | ff_cold | met |
-| power | <= 6 mW | 3.12 mW | tt | met |
-| gain_ratio | <= 1.5 % | 0.28 % | ff_cold sample 6 | met |
-| delay_skew | <= 0.5 ns | 0.40 ns | ss_hot sample 13 | met |
-| hg_settling | <= 3.1 mV | 22.6 mV | ss_hot | open |
-| stability_hg | >= 60 deg | 62.1 deg | ff_cold | met |
-| stability_unity | >= 60 deg | 89.7 deg | ss_hot | met |
-| stability_cm | >= 45 deg | 46.1 deg | ff_cold | met |
-| startup | <= 5 us | 1.52 us | ss_cold | met |
-| psrr (stretch) | >= 40 dB | 68.1 dB | ss_cold sample 12 | met |
-| unity_thd (own row) | <= -56 dBc | -61.5 dBc | ss_cold | met |
+| sub_adc_sndr (model) | >= 50 dB | 53.6 dB | ss_cold | met |
+| sub_adc_sndr_typical (model, own row) | >= 50 dB | 54.8 dB | tt | met |
+| model_agreement | <= 2 LSB | 1 LSB | ff_cold | met |
+| levels_typical | <= 1.5 LSB | 0.25 LSB | tt | met |
+| levels | <= 3 LSB | 0.31 LSB | ff_cold | met |
+| power | <= 6 mW | 3.20 mW | tt | met |
+| gain_ratio | <= 1.5 % | 0.43 % | ff_cold sample 3 | met |
+| delay_skew | <= 0.5 ns | 0.36 ns | ss_cold sample 6 | met |
+| hg_settling | <= 3.1 mV | 23.6 mV | ss_hot | open |
+| stability_hg | >= 60 deg | 62.4 deg | ff_cold | met |
+| stability_unity | >= 60 deg | 92.1 deg | ff_cold | met |
+| stability_cm | >= 45 deg | 45.7 deg | ff_cold | met |
+| startup | <= 5 us | 1.49 us | ss_cold | met |
+| psrr (stretch) | >= 40 dB | 70.0 dB | ff_cold sample 12 | met |
+| unity_thd (own row) | <= -56 dBc | -58.6 dBc | ss_cold | met |
 | logic_bench | 0 failures | 0 of 19,459 checks | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_routing | 0 violations | 0 | | met |
@@ -45,10 +45,10 @@ The settle bench runs both drivers, the bias, both samplers and both arrays with
 
 | Case | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ramp out of +full scale (mV) | +5.83 | +21.72 | +10.63 | +0.64 |
-| ramp out of -full scale (mV) | -6.53 | -22.58 | -11.48 | -1.22 |
-| step out of +full scale to -45 LSB (mV) | +0.00 | +0.07 | +0.05 | -0.00 |
-| step out of -full scale to +45 LSB (mV) | -0.07 | -0.11 | -0.08 | -0.02 |
+| ramp out of +full scale (mV) | +6.29 | +22.95 | +10.90 | +0.78 |
+| ramp out of -full scale (mV) | -6.89 | -23.62 | -11.69 | -1.29 |
+| step out of +full scale to -45 LSB (mV) | -0.03 | -0.10 | +0.03 | -0.00 |
+| step out of -full scale to +45 LSB (mV) | -0.07 | +0.04 | -0.08 | -0.01 |
 
 The clamp raises the high-gain loop's feedback factor towards 1, so the clamped loop crosses 4 to 7 times above the linear one, and holding its margin at ff_cold keeps the linear crossover at 12.8 MHz at ss_hot (16.6 MHz at tt, 17.0 at ss_cold, 20.5 at ff_cold, loop bench on the extracted drivers outside CI at commit 95c3a35), below the 20 MHz of the plan. Five attempts are recorded in doc/attempts/. The last two, clamp drains on a tap of the feedback string and a first stage at twice the current, lost the clamped or the common-mode margin at ff_cold, so the row and the crossover stay open.
 
@@ -56,19 +56,19 @@ The model bench gives these figures without a row:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sub_sndr_offset_db, comparator offset at 10 mV (dB) | 54.8 | 54.1 | 54.1 | 54.1 |
-| 100 carriers, automatic (dB) | 49.0 | 48.4 | 48.4 | 48.6 |
-| 100 carriers, unity path only (dB) | 46.0 | 45.1 | 45.3 | 45.2 |
+| sub_sndr_offset_db, comparator offset at 10 mV (dB) | 54.7 | 53.9 | 53.6 | 54.3 |
+| 100 carriers, automatic (dB) | 49.0 | 48.4 | 48.4 | 48.5 |
+| 100 carriers, unity path only (dB) | 46.0 | 45.0 | 45.3 | 45.2 |
 | input noise of the high-gain path (mV rms) | 0.116 | 0.133 | 0.089 | 0.101 |
-| input noise of the unity path (mV rms) | 0.384 | 0.451 | 0.290 | 0.330 |
-| full-scale code error, +1.0 then -1.0 (LSB, transistors) | 2 | 9 | 4 | 1 |
-| input kink at full scale (mV a side, transistors) | 0.022 | 0.119 | 0.049 | 0.004 |
+| input noise of the unity path (mV rms) | 0.391 | 0.458 | 0.298 | 0.337 |
+| full-scale code error, +1.0 then -1.0 (LSB, transistors) | 2 | 7 | 4 | 1 |
+| input kink at full scale (mV a side, transistors) | 0.007 | 0.053 | 0.027 | 0.003 |
 
 The noise figures are estimates from .noise of each driver at its array on the extracted drivers, kT/C of the array and the comparator's estimate from its integration phase, referred to the pins, because ngspice has no periodic noise analysis. The 100 carriers gain only 3 dB, because their rms (62 LSB) lies above the switch point and about half of their samples take the unity path. The full-scale code error comes from the -1.0 sample, which the channel deck converts right after +1.0. That 1.6 V differential step slews the unity driver for about 65 ns, so it lands short at the slow corners, which is listed as open (doc/failures.md). The +1.0 sample converts within 1 LSB (exactly except at ff_cold). The logic routes as 399 sky130_fd_sc_hd cells (flow bench of the same run), and draws 0.23 mW at the fast corner with OpenSTA's default activity.
 
 At 46 LSB the clamp carries 0.092 % of the high-gain driver's differential feedback current at ss_hot (0.040 % at ss_cold, 0.024 % at tt, 0.003 % at ff_cold). In MODE 2, where every sample takes the high-gain path, that path stays within 1 % of its small-signal gain up to 64 LSB at the pins at ss_hot, 70 LSB at ss_cold, 76 LSB at tt and 86 LSB at ff_cold. These figures come from a copy of the driver bench with the clamp drains sensed, on the schematic drivers with the present clamp taps.
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md). Every block works there, but without mismatch the delay skew reaches 0.50 ns at ff, 105 C, 1.62 V and 0.52 ns at ss, 105 C, 1.62 V with the passives low, which is listed as open. The full list of open items, with their figures, is signoff/pending.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md), and every block works there. The delay skew, which reached 0.52 ns without mismatch at ss, 105 C, 1.62 V with the passives low, no longer follows the resistor corner since the unity strings load their output stage with the high-gain network's resistance: the paths bench gives at most 0.10 ns there without mismatch, and 0.23 ns in the worst of 20 samples. The full list of open items, with their figures, is signoff/pending.
 
 ### The eight held levels at typical
 
@@ -107,7 +107,7 @@ From the channel deck of the model bench in the same run, at tt. Levels are plac
 | Cell | Contents | MOSFETs |
 |---|---|---|
 | lesgain_driver_hg | Two-stage Miller op amp with a telescopic NMOS LVT first stage, resistive CMFB, 12 and 47 unit res_high_po strings (two 5.73 x 4.4 um strips a unit), MIM lead cancellation, replica-biased output clamp | 28 |
-| lesgain_driver_unity | The same op amp at the high-gain pair's current density, 12 and 12 unit strings | 28 |
+| lesgain_driver_unity | The same op amp at the high-gain pair's current density, 12 and 12 unit strings of one 5.73 x 5.7 um strip a unit, which load the output stage with the high-gain network's resistance | 28 |
 | lesgain_bias | Cascode mirror from IBIAS, VMID divider with MIM decoupling, clamp replicas on taps of the VMID string | 12 |
 | lesgain_sampler | LVT top-plate switches and the non-overlap drivers of the bottom-plate gates | 19 |
 | lesgain_cdac | 256 units of cap_mim_m3_1 a side in split halves, a transmission gate and DAC switch pair per plate, an input resistor and shared rail switches a side (generated by tools/cdac_netlist.py) | 146 |
@@ -118,17 +118,21 @@ The channel holds 500 MOSFET instances of its own (several drivers' devices carr
 
 ## Layout
 
-lesgain_bias, lesgain_driver_unity and lesgain_driver_hg are drawn by layout/lesgain_cells.py, one klayout.db script with a device table beside each cell's placement. Input pairs, cascodes, tails and mirror units share interleaved common-centroid diffusions. Each pair of resistor strings is interleaved unit by unit in rows with a dummy strip at both ends, every series link is a short jumper, and the summing-node ends face the transistors. A p-tap ring on AVSS surrounds each cell, with an n-well ring on AVDD outside it, and every port is labelled on met3. `make layout` writes build/gds/, which is never committed, and `make layout-images` draws doc/layout_*.png from it.
+The three analog cells are drawn with klayout.db. lesgain_bias and lesgain_driver_unity each have a script of their own (layout/lesgain_bias.py and layout/lesgain_driver_unity.py) in which the matched patterns and the routes are written out, on the device drawings of layout/devices.py: a fet island with a dummy finger at each end, a res_high_po unit with licon rows in both heads, a MIM cap, taps, guard rings, vias and wires. Each script registers its matched groups and fails unless every group's centroids coincide within one 5 nm grid step, and `make layout` prints each centroid. The unity driver is mirrored about a vertical axis in its devices and its routes. Each matched pair is a cross-coupled quad, the four strings share one array of three-unit blocks with a dummy strip at both ends of every row, and SP, SN, D1 and D2 run between AVSS lanes. Each cell sits in a p-tap ring on AVSS inside an n-well ring on AVDD, and each ring carries a met2 band tied to it every 2 um and to its supply at several points on every side. lesgain_driver_hg is still drawn by layout/lesgain_cells.py, the older script with a channel router, so the layout review's findings stand open for that cell (signoff/pending, driver_hg_redraw).
 
-| Cell | Area | Wiring capacitance (extracted) |
-|---|---|---|
-| lesgain_bias | 16,962 um2 | 926 fF |
-| lesgain_driver_unity | 69,481 um2 | 2,357 fF |
-| lesgain_driver_hg | 124,787 um2 | 3,429 fF |
+`make layout` also runs layout/head_contacts.py over the three cells, which fails on any res_high_po head that touches no licon. Magic takes such a head as connected, so DRC and LVS pass a unit that is open on silicon. tests/test_head_contacts.py plants a bare head in a copy of the bias drawing and checks that it is caught. build/gds/ is never committed, and `make layout-images` draws doc/layout_*.png from it.
 
-Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias (50.10 % at tt), and the closed-loop DC gain of each driver (3.914 and 0.9995 at tt). The areas, wiring capacitances and these figures come from the same CI run, in which all three configurations end in SIGNOFF PASS and catch their planted faults.
+| Cell | Area | Wiring capacitance | Largest P-to-N coupling difference |
+|---|---|---|---|
+| lesgain_bias | 8,037 um2 | 739 fF | no mirrored halves |
+| lesgain_driver_unity | 28,524 um2 | 1,869 fF | 0.83 fF (AVSS to OUTIN and OUTIP) |
+| lesgain_driver_hg | 124,787 um2 | 3,429 fF | 9.52 fF (AVSS to ZN and ZP) |
 
-The channel's benches simulate these cells from Magic's extraction, in which every finger and strip is a device of its own (417 transistors in the high-gain driver). `make extracted` takes that netlist from `signoff extract` and merges each set of parallel fingers or strips into one device with m and mult, because the kit scales the mismatch draw by mult. The merged netlists (build/merged/, never committed) hold the schematic's 28 transistors a driver and all of the wiring capacitance, and signoff/lesgain.toml names them as each cell's extracted netlist, which signoff matches against the schematic.
+`make extracted` runs tools/couplings.py on each extraction. It compares every coupling of a net of one half with the mirrored coupling of the other half, for example SN to OUTIP against SP to OUTIN, which are both 0.00 fF in the unity driver and 8.49 and 0.28 fF in the high-gain driver. Areas, wiring capacitances and couplings come from the CI run named under Results.
+
+Each drawn cell has a configuration of its own (signoff/lesgain_bias.toml and the two driver files) that runs DRC in KLayout and Magic, LVS in netgen, a capacitance-only extraction and one short bench on the extracted cell: VMID as a share of AVDD for the bias (50.10 % at tt), and the closed-loop DC gain of each driver (3.914 and 0.9996 at tt). These figures come from the same CI run, in which all three configurations end in SIGNOFF PASS. The high-gain configuration catches a feedback string drawn and netlisted with 48 units, and the unity configuration a series link of its rfbp string drawn past a unit. The bias configuration plants no fault.
+
+The channel's benches simulate these cells from Magic's extraction, in which every finger and strip is a device of its own (417 transistors in the high-gain driver). `make extracted` takes that netlist from `signoff extract` and merges each set of parallel fingers or strips into one device with m and mult, because the kit scales the mismatch draw by mult. The merged netlists (build/merged/, never committed) hold the schematic's transistors and all of the wiring capacitance, and signoff/lesgain.toml names them as each cell's extracted netlist, which signoff matches against the schematic. They also keep the end dummies whose drain, gate and source sit on a signal net (7 in the bias, 20 in the unity driver), as off devices with their junctions. LVS drops them, because all their channel terminals are on one net.
 
 ![lesgain_driver_hg](doc/layout_lesgain_driver_hg.png)
 
@@ -194,21 +198,21 @@ The Python packages are in requirements.txt. `.ci/run` checks the tools, install
 
 ### Run times
 
-The CI run above took 22 minutes 40 seconds on 8 cores and 105.6 CPU-minutes (6,336 CPU-s), against an aim of 30 minutes and a limit of 120 CPU-minutes. `.ci/run` sampled the CPU time of each process once a second and printed it by run folder:
+The CI run above took 18 minutes 36 seconds on 8 cores and 88.1 CPU-minutes (5,286 CPU-s), against an aim of 30 minutes and a limit of 120 CPU-minutes. `.ci/run` sampled the CPU time of each process once a second and printed it by run folder:
 
 | Run | tt | ss_hot | ss_cold | ff_cold | All corners |
 |---|---|---|---|---|---|
-| model bench, with the channel and distortion decks | 828 | 787 | 835 | 830 | 3,280 |
-| settle | 196 | 180 | 186 | 218 | 780 |
-| paths, 20 samples a corner | 198 | 139 | 190 | 140 | 667 |
-| loop | 80 | 71 | 79 | 64 | 295 |
-| startup | 35 | 39 | 40 | 42 | 156 |
-| flow | | | | | 155 |
-| planted faults of signoff/lesgain.toml (the model bench at tt, and the logic bench) | | | | | 671 |
-| the three drawn cells: DRC, LVS, extraction, one bench and a planted fault each | | | | | 109 |
-| signoff's own processes, pytest, builds and shells | | | | | 49 |
-| processes shorter than a second, and the sampler's own | | | | | 174 |
-| Total | | | | | 6,336 |
+| model bench, with the channel and distortion decks | 610 | 601 | 640 | 667 | 2,517 |
+| settle | 154 | 144 | 151 | 162 | 612 |
+| paths, 20 samples a corner | 238 | 139 | 412 | 153 | 943 |
+| loop | 60 | 65 | 59 | 56 | 240 |
+| startup | 20 | 22 | 24 | 23 | 89 |
+| flow | | | | | 162 |
+| planted faults of signoff/lesgain.toml (the model bench at tt, and the logic bench) | | | | | 451 |
+| the three drawn cells: DRC, LVS, extraction, one bench, and a planted fault in each driver | | | | | 81 |
+| signoff's own processes, pytest, builds and shells | | | | | 39 |
+| processes shorter than a second, and the sampler's own | | | | | 154 |
+| Total | | | | | 5,286 |
 
 Figures are CPU-s. The channel deck runs once a corner, at a relative tolerance of 1e-4 that its comparator decisions need (doc/failures.md), and is the longest run inside the model bench. The settle deck has no comparator and runs at 1e-3. The planted short array weight fails a row held at tt alone, so it reruns one model bench.
 

@@ -32,7 +32,20 @@ The corners are defined in crossings/corners.toml, and the runs leave their logs
 | Supply rejection at 1 MHz (dB) | 82.4 | 76.5 | 76.5 | 79.6 |
 | Start-up to 1 % (us) | 1.52 | 0.79 | 0.96 | 1.26 |
 
-Every block works at every crossing. The gain ratio stays within 1.5 % and the start-up within 5 us. The delay skew does not hold: with the passives low and the junctions hot, the two paths' group delays at 1 MHz differ by 0.50 ns at ff_hot_low and 0.52 ns at ss_passives_low without mismatch, against a limit of 0.5 ns with mismatch. At the four corners of the configuration the worst of 20 mismatch samples is 0.40 ns (ss_hot). The sign of the skew follows the passives corner: the high-gain path leads by 0.50 and 0.52 ns with the passives low and lags by 0.14 and 0.25 ns with them high (group delays of 12.2 to 13.4 ns). Two more runs of the paths bench without mismatch, at ss, 105 C and 1.62 V with the resistor and capacitor corners crossed (from a copy of crossings/corners.toml with those two corners, not committed), separate the two: the high-gain path leads by 0.53 ns with the resistors low and the capacitors high, and by 0.25 ns with the resistors high and the capacitors low, against 0.18 ns with both high (ss_hot). The skew therefore follows the resistor corner and hardly the capacitor corner. One reading, not yet tested, is that a lead that does not scale with the resistors is cancelled only in part by a lag that does, such as the strings' resistance against the fixed wiring and gate capacitance of the summing nodes. This case stands in signoff/pending as crossing_delay_skew. It has not been mended yet.
+Every block works at every crossing. The gain ratio stays within 1.5 % and the start-up within 5 us. The delay skew does not hold: with the passives low and the junctions hot, the two paths' group delays at 1 MHz differ by 0.50 ns at ff_hot_low and 0.52 ns at ss_passives_low without mismatch, against a limit of 0.5 ns with mismatch. At the four corners of the configuration the worst of 20 mismatch samples is 0.40 ns (ss_hot). The sign of the skew follows the passives corner: the high-gain path leads by 0.50 and 0.52 ns with the passives low and lags by 0.14 and 0.25 ns with them high (group delays of 12.2 to 13.4 ns). Two more runs of the paths bench without mismatch, at ss, 105 C and 1.62 V with the resistor and capacitor corners crossed (from a copy of crossings/corners.toml with those two corners, not committed), separate the two: the high-gain path leads by 0.53 ns with the resistors low and the capacitors high, and by 0.25 ns with the resistors high and the capacitors low, against 0.18 ns with both high (ss_hot). The skew therefore follows the resistor corner and hardly the capacitor corner. One-difference copies of the paths bench then found the cause in the load that each feedback network puts on its output stage, which was heavier on the unity driver, and the unity strings now load it with the high-gain network's resistance (Design failures, Delay skew that followed the resistor corner). The paths bench at commit f85a697 below shows the skew mended.
+
+## Delay skew at commit f85a697
+
+The paths bench ran again at the four crossings after the unity strings' load was raised and the unity compensation caps trimmed, on the extracted bias and drivers (`signoff sim crossings/corners.toml paths --corner C`, without mismatch and with 20 fixed-seed mismatch samples at the two low-passive crossings).
+
+| Crossing | Delay skew without mismatch (ns) | Worst of 20 mismatch samples (ns) | Gain ratio error without mismatch (%) |
+|---|---|---|---|
+| ss_cold_dvdd_low | 0.098 | not run | 0.12 |
+| ff_hot_low | 0.071 | 0.210 | 0.47 |
+| ss_passives_low | 0.092 | 0.226 | 0.14 |
+| ff_passives_high | 0.073 | not run | 0.14 |
+
+The same bench at the four corners of the configuration, without mismatch, gives -0.10 to +0.04 ns as the high-gain path's delay less the unity path's, so the skew no longer follows the resistor corner. The other blocks were not rerun, because this change touches only the unity driver.
 
 ## Earlier run
 

@@ -70,37 +70,37 @@ The result of a sample appears 11 cycles (393 ns) after its sampling instant and
 Every row of the specification at each corner is given below. The source column says how each figure was simulated. Model rows come from the real-number model, whose parameters are taken at the same corner from block runs on transistors, with the bias and both drivers extracted. The channel, settle, paths, loop, distortion and startup benches simulate the bias and both drivers from their extracted layout and every other block from its schematic netlist. Logic rows come from the logic's own testbench in Icarus and from the digital flow.
 
 <!-- per-corner table: made by tools/datasheet_table.py, not edited by hand -->
-From the values of a whole signoff run at commit df32554. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
+From the values of a whole signoff run at commit 12c2e06. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
 
 | Row | Description | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| edr_gain | SNDR of a -20 dBFS tone near Nyquist above the unity-path sub-ADC's (model) | >= 10 dB | 11.4 | 11.5 | 11.8 | 11.6 | model | met |
-| edr_gain_stretch | Effective dynamic range gain, stretch (model) | >= 11 dB | 11.4 | 11.5 | 11.8 | 11.6 | model | met (stretch) |
-| sub_adc_sndr | Sub-ADC SNDR, full-scale tone near Nyquist (model) | >= 50 dB | 54.7 | 54.1 | 54.1 | 54.1 | model | met |
-| model_agreement | Model against transistors on each of the eight held levels | <= 2 LSB | 0 | 1 | 0.25 | 1 | model | met |
-| hg_settling | High-gain path error at the end of tracking after a full-scale overload, on samples that the high-gain path converts (extracted drivers) | <= 3.1 mV | 6.53 | 22.6 | 11.5 | 1.22 | extracted drivers, other blocks schematic | not met |
-| delay_skew (20 samples) | Group-delay difference of the two paths at 1 MHz (extracted drivers, mismatch) | <= 0.5 ns | 0.205 | 0.399 | 0.351 | 0.1 | extracted drivers, other blocks schematic | met |
-| gain_ratio (20 samples) | Gain ratio error against 3.92, untrimmed (transistors, mismatch) | <= 1.5 % | 0.263 | 0.265 | 0.262 | 0.277 | extracted drivers, other blocks schematic | met |
-| psrr (20 samples) | Driver PSRR for 1 MHz supply ripple, stretch (extracted drivers, mismatch) | >= 40 dB | 69 | 68.2 | 68.1 | 69.7 | extracted drivers, other blocks schematic | met (stretch) |
-| stability_hg | Phase margin of the high-gain differential loop, array on and off | >= 60 deg | 62.6 | 68.5 | 65.2 | 62.1 | extracted drivers, other blocks schematic | met |
-| stability_unity | Phase margin of the unity differential loop, array on and off | >= 60 deg | 89.8 | 89.7 | 93.4 | 89.9 | extracted drivers, other blocks schematic | met |
-| stability_cm | Phase margin of both common-mode loops, the worse of the two | >= 45 deg | 51.1 | 57.2 | 56.9 | 46.1 | extracted drivers, other blocks schematic | met |
-| startup | Bias and both output common modes within 1% after AVDD rises | <= 5 us | 1.15 | 1.29 | 1.52 | 0.942 | extracted drivers, other blocks schematic | met |
-| levels_typical | Eight held levels against the ideal channel, typical (transistors) | <= 1.5 LSB | 0.188 | n/a | n/a | n/a | extracted drivers, other blocks schematic | met |
-| levels | Eight held levels against the ideal channel, every corner (transistors) | <= 3 LSB | 0.188 | 0.75 | 0.188 | 1 | extracted drivers, other blocks schematic | met |
-| power | Power drawn by the transistor-level channel from every supply, VREF and IBIAS at typical (transistors) | <= 6 mW | 3.12 | n/a | n/a | n/a | extracted drivers, other blocks schematic | met |
+| edr_gain | SNDR of a -20 dBFS tone near Nyquist above the unity-path sub-ADC's (model) | >= 10 dB | 11.4 | 11.5 | 11.7 | 11.6 | model | met |
+| edr_gain_stretch | Effective dynamic range gain, stretch (model) | >= 11 dB | 11.4 | 11.5 | 11.7 | 11.6 | model | met (stretch) |
+| sub_adc_sndr | Sub-ADC SNDR, full-scale tone near Nyquist (model) | >= 50 dB | 54.8 | 53.9 | 53.6 | 54.2 | model | met |
+| model_agreement | Model against transistors on each of the eight held levels | <= 2 LSB | 0 | 0 | 0 | 1 | model | met |
+| hg_settling | High-gain path error at the end of tracking after a full-scale overload, on samples that the high-gain path converts (extracted drivers) | <= 3.1 mV | 6.89 | 23.6 | 11.7 | 1.29 | extracted drivers, other blocks schematic | not met |
+| delay_skew (20 samples) | Group-delay difference of the two paths at 1 MHz (extracted drivers, mismatch) | <= 0.5 ns | 0.11 | 0.22 | 0.357 | 0.141 | extracted drivers, other blocks schematic | met |
+| gain_ratio (20 samples) | Gain ratio error against 3.92, untrimmed (transistors, mismatch) | <= 1.5 % | 0.416 | 0.419 | 0.419 | 0.434 | extracted drivers, other blocks schematic | met |
+| psrr (20 samples) | Driver PSRR for 1 MHz supply ripple, stretch (extracted drivers, mismatch) | >= 40 dB | 70 | 71.6 | 72.3 | 70 | extracted drivers, other blocks schematic | met (stretch) |
+| stability_hg | Phase margin of the high-gain differential loop, array on and off | >= 60 deg | 62.9 | 68.9 | 65.2 | 62.4 | extracted drivers, other blocks schematic | met |
+| stability_unity | Phase margin of the unity differential loop, array on and off | >= 60 deg | 92.3 | 92.2 | 96 | 92.1 | extracted drivers, other blocks schematic | met |
+| stability_cm | Phase margin of both common-mode loops, the worse of the two | >= 45 deg | 50.9 | 57.2 | 56.8 | 45.7 | extracted drivers, other blocks schematic | met |
+| startup | Bias and both output common modes within 1% after AVDD rises | <= 5 us | 1.13 | 1.27 | 1.49 | 0.921 | extracted drivers, other blocks schematic | met |
+| levels_typical | Eight held levels against the ideal channel, typical (transistors) | <= 1.5 LSB | 0.25 | n/a | n/a | n/a | extracted drivers, other blocks schematic | met |
+| levels | Eight held levels against the ideal channel, every corner (transistors) | <= 3 LSB | 0.25 | 0 | 0 | 0.312 | extracted drivers, other blocks schematic | met |
+| power | Power drawn by the transistor-level channel from every supply, VREF and IBIAS at typical (transistors) | <= 6 mW | 3.2 | n/a | n/a | n/a | extracted drivers, other blocks schematic | met |
 | logic_bench | Failures of the self-checking logic bench | <= 0 | 0 | n/a | n/a | n/a | logic | met |
 | logic_reset | Unknown outputs after reset | <= 0 | 0 | n/a | n/a | n/a | logic | met |
 | flow_routing | Routing violations of the logic after the stock flow | <= 0 | 0 | n/a | n/a | n/a | logic | met |
 | setup_slack | Setup slack at the slow and fast corners with a 5% derate | >= 0 ns | 4.5 | n/a | n/a | n/a | logic | met |
 | hold_slack | Hold slack at the slow and fast corners with a 5% derate | >= 0 ns | 0.107 | n/a | n/a | n/a | logic | met |
-| unity_thd | THD of the unity path at its array, full-scale tone near Nyquist, both drivers on one 50 ohm source | <= -56 dBc | -63 | -63.9 | -61.5 | -63 | extracted drivers, other blocks schematic | met |
-| sub_adc_sndr_typical | Sub-ADC SNDR, full-scale tone near Nyquist, typical (model) | >= 50 dB | 54.7 | n/a | n/a | n/a | model | met |
+| unity_thd | THD of the unity path at its array, full-scale tone near Nyquist, both drivers on one 50 ohm source | <= -56 dBc | -71.9 | -68.8 | -58.6 | -69.5 | extracted drivers, other blocks schematic | met |
+| sub_adc_sndr_typical | Sub-ADC SNDR, full-scale tone near Nyquist, typical (model) | >= 50 dB | 54.8 | n/a | n/a | n/a | model | met |
 <!-- end of the per-corner table -->
 
 ## Typical curves
 
-The curves are drawn by `make plots` from recorded runs, and the footer of each names the bench, the corner, the commit and whether the curve comes from the real-number model or from transistors. The four model curves were drawn before footers named the commit, and their footers still give the run folder of that CI run. The model curves come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone), from its model bench at tt, whose eight held levels agree with the transistors within 0 LSB there. The recovery curve comes from the settle bench at tt of the CI run of commit df32554, which also gives the per-corner table above.
+The curves are drawn by `make plots` from recorded runs, and the footer of each names the bench, the corner, the commit and whether the curve comes from the real-number model or from transistors. The four model curves were drawn before footers named the commit, and their footers still give the run folder of that CI run. The model curves come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone), from its model bench at tt, whose eight held levels agree with the transistors within 0 LSB there. The recovery curve comes from the settle bench at tt of the CI run of commit 12c2e06, which also gives the per-corner table above.
 
 ### Sub-ADC spectrum at full scale
 
@@ -130,19 +130,19 @@ The tone near Nyquist from -60 dBFS to 0 dBFS in 3 dB steps, and at -20 dBFS, in
 
 ![Recovery from overload](plots/overload_recovery.png)
 
-The high-gain array's differential in the settle bench. After full scale of either sign, a 5 V/us ramp comes out of overload, aimed so that the unity array holds 45.45 LSB at the sampling instant, just under the switch point. Later samples hold full scale and step to 45 LSB of the opposite sign as tracking starts. Each ramp's error is taken against the same ramp begun in the linear range, and each step's against the same level settled. Both steps settle within 0.07 mV, and the ramps leave errors of +5.83 and -6.53 mV, against a limit of 3.1 mV (transistors at tt with the bias and both drivers from their extracted layout, settle bench of the CI run of commit df32554). The figure is 22.6 mV at ss_hot.
+The high-gain array's differential in the settle bench. After full scale of either sign, a 5 V/us ramp comes out of overload, aimed so that the unity array holds 45.45 LSB at the sampling instant, just under the switch point. Later samples hold full scale and step to 45 LSB of the opposite sign as tracking starts. Each ramp's error is taken against the same ramp begun in the linear range, and each step's against the same level settled. Both steps settle within 0.07 mV, and the ramps leave errors of +6.29 and -6.89 mV, against a limit of 3.1 mV (transistors at tt with the bias and both drivers from their extracted layout, settle bench of the CI run of commit 12c2e06). The figure is 23.6 mV at ss_hot.
 
 ## Layout
 
-The bias and both drivers are drawn cells. The other blocks are transistor-level schematics on the kit's devices. Input pairs, cascodes, tails and mirror units share interleaved common-centroid diffusions, and each pair of feedback resistor strings is interleaved unit by unit with a dummy strip at both ends. Every cell is surrounded by a p-tap ring on AVSS and an n-well ring on AVDD, and every port is labelled on met3.
+The bias and both drivers are drawn cells. The other blocks are transistor-level schematics on the kit's devices. In the bias and the unity driver every matched group has a common-centroid pattern whose centroids coincide within 5 nm, every transistor island has a dummy finger at each end, and every resistor row a dummy strip at each end. The unity driver's P and N halves are mirror images, and its input and feedback strings share one array with a single centroid. The high-gain driver keeps its earlier drawing, with interleaved diffusions and strings in rows, until its redraw lands. Every cell is surrounded by a p-tap ring on AVSS and an n-well ring on AVDD, each tied to its supply along every side.
 
-| Cell | Area |
-|---|---|
-| lesgain_bias | 16,962 um2 |
-| lesgain_driver_unity | 69,481 um2 |
-| lesgain_driver_hg | 124,787 um2 |
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| lesgain_bias | 8,037 um2 | 739 fF |
+| lesgain_driver_unity | 28,524 um2 | 1,869 fF |
+| lesgain_driver_hg | 124,787 um2 | 3,429 fF |
 
-The areas are those of the GDS drawn by layout/lesgain_cells.py, which has not changed since the CI run of commit 386334a that measured them.
+Areas and wiring capacitances come from the drawing and Magic's extraction in the CI run of commit 12c2e06.
 
 ![lesgain_bias](layout_lesgain_bias.png)
 

@@ -237,3 +237,23 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: in the channel deck, the -1.0 full-scale sample that follows a +1.0 one converts 9 LSB short at ss_hot, 4 at ss_cold and 2 at tt. The +1.0 sample, and steps of 0.8 V differential out of or into zero, land within 0.34 LSB.
 - Cause: the 1.6 V differential step switches the unity driver's input pair fully, and its output ramps at 18.9 V/us differential at ss_hot (20.5 at tt) for about 65 ns. The linear tail that follows (11.7 ns at ss_hot, 8.8 ns at tt) has not finished at the sampling instant, and the array plates lag the moving output by about 4 ns more. One-difference copies of a short settle deck rule out the pins, the high-gain driver in its clamp, the array's bottom-plate kick, the common-mode loop and the output stage.
 - Fix: open. Twice the slew rate would land within 0.5 LSB, but the pair runs in weak inversion, so more tail current raises its gm with it and breaks the delay match (skew 3.4 ns at ss_hot with 1.5 times the tail), and a narrower pair leaves the tail without headroom at ss_hot. The unity driver needs more slew at the same gm, for example a tail source with a lower saturation voltage or a large-signal slew boost. A full-scale tone near Nyquist slews at most 5 V/us differential and is not affected.
+
+## Delay skew that followed the resistor corner
+- Symptom: without mismatch, the high-gain path led the unity path by 0.53 ns at ss, 105 C and 1.62 V with the resistors low, and by 0.18 ns with them high (paths bench, extracted drivers of commit b9d7761), so the crossings with low passives broke the 0.5 ns limit.
+- Cause: one-difference copies of the paths bench at ss_hot, each setting one group of resistors to the low corner's sheet and head resistance, found it. The unity strings alone lengthened the unity path's delay by 0.59 ns, the high-gain strings the high-gain one's by 0.15 ns, the output resistors moved the skew by 0.06 ns, and the bias, common-mode and nulling resistors by under 0.02 ns each. All of them together gave the corner's full shift. Each output stage is loaded by its feedback network, 24 units on the unity driver against 59 on the high-gain one, and with an output-stage gain of about 6 the loop bandwidth carries a factor A2/(1+A2) that moved more on the heavier load. With the unity strings' resistance raised 2.46 times in the same copy, the corner moved the skew by 0.02 ns instead of 0.36 ns.
+- Fix: each unity string unit is one 5.73 x 5.7 um strip, 2.458 times the high-gain unit, so both networks load their output stages with the same resistance. The unity path then ran 0.4 to 0.7 ns fast, and its compensation caps went from 20.4 to 21.05 um square. Without mismatch the skew is now -0.10 to +0.07 ns at the four corners and the four crossings, and the worst of 20 mismatch samples at the two low-passive crossings is 0.21 and 0.23 ns (paths bench, extracted drivers, commit f85a697).
+
+## Via cuts off the grid
+- Symptom: via1 cuts 0.145 or 0.155 um long on ring sides and on head pads (KLayout via.1a_a and via.1a_b, Magic via.1a).
+- Cause: a cut whose centre lay off the 5 nm grid had its two edges snapped one by one.
+- Fix: the shared drawings snap a via's centre, and each ring via's centre, before drawing the cut.
+
+## Model bin chosen by the whole width of a multi-finger device
+- Symptom: a schematic run of the high-gain driver stopped with "Pclm = -0.178 is not positive" on m10 once it was written w=4 nf=4.
+- Cause: ngspice picks the model bin from the whole width (4 um) and evaluates it at the finger's 1 um.
+- Fix: matched devices split for a common-centroid pattern are written as parallel fingers with mult (m9/m10 w=1 mult=4, m14/m15 of the unity driver w=1.5 mult=2), as drawn and as extracted.
+
+## The high-gain redraw's common-mode margin
+- Symptom: the high-gain driver redrawn in its own script, with the same rules as the other two cells, passed DRC, LVS and its planted fault but gave 39.8 degrees of common-mode margin at tt and 30.6 at ff_cold (old drawing 51.1 and 45.7, limit 45). At ss_cold the loop gain of the clamped high-gain loop rose in phase from about 300 kHz on, so the loop script could not read a margin, where the schematic and the old drawing gave 65 to 74 degrees (loop bench, extracted drivers, not landed).
+- Cause: two, found in part. The schematic with the new finger counts gives the same margins as before, so the loss of common-mode margin comes from the layout. Taking the wiring off the common-mode nets, off the CMFB node alone, or off the cascode nets restores 4 to 10 degrees at tt. The unreadable clamped loop at ss_cold comes from the drawn degeneration resistors instead: the redraw cuts rdeg9 and rdeg10 into two 20 um pieces, whose extra head adds about 2 % to each, and the schematic with only that cut already gives the same rising phase, where the same cut of the CMFB sense resistors does not. That the clamped loop turns on 2 % of degeneration shows how little margin the clamped state at ss_cold has.
+- Fix: open. The high-gain driver keeps its old drawing, with rdeg drawn as one strip, and the redraw stands in the pending list as driver_hg_redraw. Loads m3, m4, m12, m13 and m19 at half their length raised the common-mode margin of the redraw to 56.8 degrees at tt and 50.9 at ff_cold (loop bench on its extraction, not landed).
