@@ -4,28 +4,10 @@ import os
 
 import klayout.db as db
 
-DIFF = (65, 20)
-TAP = (65, 44)
-NWELL = (64, 20)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET3_LABEL = (70, 5)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-RPM = (86, 20)
-CAPM = (89, 44)
+from devices import (CAPM, DIFF, LABELS, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY,
+                     POLYRES, PSDM, RPM, TAP, VIA1, VIA2, VIA3)
+
+MET3_LABEL = LABELS["m3"]
 
 GRID = 0.005
 STRAP = 0.26
