@@ -1,9 +1,4 @@
-"""Device drawings that the drawn cells share: fet islands with end dummies,
-res_high_po units, mim caps, taps, rings, vias and written-out wires.
-
-Every cell script places these by hand and writes its routes out. A drawing
-keeps the centre of every finger and unit, and write() fails unless the
-centroids of each matched group coincide within one grid step."""
+"""Device drawings shared by the drawn cells, and the check that each matched group shares one centroid."""
 
 import os
 

@@ -52,7 +52,8 @@ xrfbn10 rfbn9 rfbn10 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
 xrfbn11 rfbn10 rfbn11 AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
 xrfbn12 rfbn11 SN AVSS sky130_fd_pr__res_high_po w=5.73 l=5.7
 
-* cancels the feedback strings' distributed lead (N*Cu/6)
+* lead across each feedback string, sized as N*Cu/6 for the earlier two-strip
+* units; the compensation caps below are trimmed with it in place
 xcleadp OUTP SP sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xcleadn OUTN SN sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 
