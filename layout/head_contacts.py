@@ -17,6 +17,8 @@ def bare_heads(path):
     layout = db.Layout()
     layout.read(path)
     found = []
+    if not layout.top_cells():
+        raise SystemExit(f"head_contacts: {path} holds no cell")
     for top in layout.top_cells():
         def region(layer):
             index = layout.find_layer(*layer)

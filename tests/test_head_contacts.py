@@ -38,3 +38,11 @@ def test_missing_layout_fails(tmp_path):
     assert result.returncode != 0
     result = subprocess.run([PYTHON, str(ROOT / "layout" / "head_contacts.py")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_layout_without_cells_fails(tmp_path):
+    empty = tmp_path / "empty.gds"
+    subprocess.run([PYTHON, "-c", f"import klayout.db as db; db.Layout().write({str(empty)!r})"], check=True)
+    result = subprocess.run([PYTHON, str(ROOT / "layout" / "head_contacts.py"), str(empty)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "holds no cell" in result.stderr

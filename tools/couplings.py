@@ -7,7 +7,7 @@ import sys
 from collections import defaultdict
 
 MIRROR = {"inp": "inn", "sp": "sn", "x1": "x2", "d1": "d2", "y1": "y2", "zn": "zp",
-          "outin": "outip", "outn": "outp", "cleadp": "cleadn"}
+          "outin": "outip", "outn": "outp"}
 MIRROR.update({n: p for p, n in list(MIRROR.items())})
 STRING_NODE = re.compile(r"^(rin|rfb)([pn])(\d+)$")
 NAMED = [("sn", "outip"), ("sp", "tail"), ("d1", "vcp")]
