@@ -198,7 +198,7 @@ The Python packages are in requirements.txt. `.ci/run` checks the tools, install
 
 ### Run times
 
-The CI run above took 18 minutes 36 seconds on 8 cores and 88.1 CPU-minutes (5,286 CPU-s), against an aim of 30 minutes and a limit of 120 CPU-minutes. `.ci/run` sampled the CPU time of each process once a second and printed it by run folder:
+The CI run above took 18 minutes 36 seconds on 8 cores and 88.1 CPU-minutes (5,286 CPU-s), against an aim of 30 minutes and a limit of 120 CPU-minutes, while other simulations shared the machine. A second CI run, of commit 6c4ab8b with the machine to itself, gave the same value for every row in 13 minutes 39 seconds and 63.4 CPU-minutes. `.ci/run` sampled the CPU time of each process once a second and printed it by run folder:
 
 | Run | tt | ss_hot | ss_cold | ff_cold | All corners |
 |---|---|---|---|---|---|
