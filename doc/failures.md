@@ -256,4 +256,4 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 ## The high-gain redraw's common-mode margin
 - Symptom: the high-gain driver redrawn in its own script, with the same rules as the other two cells, passed DRC, LVS and its planted fault but gave 39.8 degrees of common-mode margin at tt and 30.6 at ff_cold (old drawing 51.1 and 45.7, limit 45). At ss_cold the loop gain of the clamped high-gain loop rose in phase from about 300 kHz on, so the loop script could not read a margin, where the schematic and the old drawing gave 65 to 74 degrees (loop bench, extracted drivers, not landed).
 - Cause: two, found in part. The schematic with the new finger counts gives the same margins as before, so the loss of common-mode margin comes from the layout. Taking the wiring off the common-mode nets, off the CMFB node alone, or off the cascode nets restores 4 to 10 degrees at tt. The unreadable clamped loop at ss_cold comes from the drawn degeneration resistors instead: the redraw cuts rdeg9 and rdeg10 into two 20 um pieces, whose extra head adds about 2 % to each, and the schematic with only that cut already gives the same rising phase, where the same cut of the CMFB sense resistors does not. That the clamped loop turns on 2 % of degeneration shows how little margin the clamped state at ss_cold has.
-- Fix: open. The high-gain driver keeps its old drawing, with rdeg drawn as one strip, and the redraw stands in the pending list as driver_hg_redraw. On the redraw, rdeg9 and rdeg10 are now two parallel 81.1 um strips each, within 0.1 % of the design at every corner, and the CMFB diode units m3, m4, m12, m13 and m19 at 0.5 um instead of 1 um lift the common-mode margin to 50.4 degrees at ff_cold (loop bench on its extraction). The clamped loop at ss_cold still shows the rising phase, and the schematic with the 0.5 um diode units does too, so the shorter diodes are the likely remaining cause there. The unity driver draws its rdeg in two pieces as well, 2.7 % above the schematic, which its common-mode margin of 72 degrees absorbs; it is to be redrawn with the high-gain cell.
+- Fix: open. The high-gain driver keeps its old drawing, with rdeg drawn as one strip, and the redraw stands in the pending list as driver_hg_redraw. On the redraw, rdeg9 and rdeg10 are now two parallel 81.1 um strips each, within 0.1 % of the design at every corner, and the CMFB diode units m3, m4, m12, m13 and m19 at 0.5 um instead of 1 um lift the common-mode margin to 50.4 degrees at ff_cold (loop bench on its extraction). The clamped loop at ss_cold still shows the rising phase. On the schematic with the new rdeg, diode units of 1 um read 70.6 degrees there, while 0.75 um and 0.5 um both show the rising phase (loop bench at ss_cold), so a faster CMFB node is what the clamped loop at ss_cold cannot take, and the common-mode margin needs another remedy. The unity driver draws its rdeg in two pieces as well, 2.7 % above the schematic, which its common-mode margin of 72 degrees absorbs; it is to be redrawn with the high-gain cell.
