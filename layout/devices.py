@@ -196,7 +196,7 @@ def fet(d, x, y, kind, width, length, gates, columns, devices, top=None, extend=
     column_x = []
     gate_x = []
     cursor = x
-    for index, _ in enumerate(gates):
+    for _ in gates:
         column_x.append(cursor + COLUMN / 2)
         cursor += COLUMN
         gate_x.append(cursor + length / 2)
@@ -221,11 +221,9 @@ def fet(d, x, y, kind, width, length, gates, columns, devices, top=None, extend=
     # fingers and their gate bars
     top_bar = diff_top + 0.35
     bottom_bar = y - 0.35 - 0.45
-    for index, (centre, gate) in enumerate(zip(gate_x, gates)):
+    for centre, gate in zip(gate_x, gates):
         y1, y2 = y - 0.13, diff_top + 0.13
-        if gate == "~":
-            y2 = top_bar + 0.45
-        elif devices[gate] == top_net:
+        if gate == "~" or devices[gate] == top_net:
             y2 = top_bar + 0.45
         else:
             y1 = bottom_bar
