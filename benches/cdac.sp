@@ -87,9 +87,14 @@ let settle_msb_mv = 1e3*(d_msb_17-d_msb_end)
 let settle_x6_mv = 1e3*(d_x6_17-d_x6_end)
 let settle_y5_mv = 1e3*(d_y5_17-d_y5_end)
 let hold_drift_mv = 1e3*(d_hold-d_ref)
-* one lsb is 1.66 V / 512
+* worst bit step left at 17 ns, 1.1 ns before the channel's comparator decides; one lsb is 1.66 V / 512
+let steps_mv = vector(3)
+let steps_mv[0] = settle_msb_mv
+let steps_mv[1] = settle_x6_mv
+let steps_mv[2] = settle_y5_mv
+let settle_worst_lsb = vecmax(abs(steps_mv))/3.2422
 let hold_drift_lsb = hold_drift_mv/3.2422
-print start_diff_mv msb_step_mv settle_start_mv settle_msb_mv settle_x6_mv settle_y5_mv hold_drift_mv hold_drift_lsb
+print start_diff_mv msb_step_mv settle_start_mv settle_msb_mv settle_x6_mv settle_y5_mv settle_worst_lsb hold_drift_mv hold_drift_lsb
 .endc
 
 .end
