@@ -87,8 +87,11 @@ def netlist():
               "* Every half is one MIM strip 1.264 um wide, so all carry the same edge",
               "* capacitance and the weights keep their ratios across the cap corners.",
               "* Switch widths follow the half, so every plate has about the same time constant.",
-              "* The VREF device is 16 um for 64 units because it has only 0.83 V of drive",
-              "* against |vt| of 0.69 V at ss -40 C.",
+              "* The data switches of a side share one n-well tied to that side's VREF rail. With no",
+              "* source-body voltage they keep the full 0.83 V of drive at any AVDD, which a well on",
+              "* AVDD took away at ss, -40 C and 1.98 V. While the rail floats it follows the plates,",
+              "* which all track one input, so no drain junction forward-biases.",
+              "* The VREF device is 16 um for 64 units because 0.83 V is all the drive it has.",
               ""]
     for side, top, source in (("p", "TOPP", "gates_p"), ("n", "TOPN", "gates_n")):
         for units, bit in HALVES:
@@ -101,7 +104,7 @@ def netlist():
                           capacitor(plate, top, plate, units),
                           fet(f"tn_{plate}", source, "TGON", plate, "AVSS", "nl", gate_n, 0.25, fingers_for(gate_n)),
                           fet(f"tp_{plate}", source, "TGONB", plate, "AVDD", "pl", gate_p, 0.35, fingers_for(gate_p)),
-                          fet(f"pd_{plate}", plate, data, f"vref_{side}", "AVDD", "pl", dac_p, 0.35, fingers_for(dac_p)),
+                          fet(f"pd_{plate}", plate, data, f"vref_{side}", f"vref_{side}", "pl", dac_p, 0.35, fingers_for(dac_p)),
                           fet(f"nd_{plate}", plate, data, f"gnd_{side}", "AVSS", "n", dac_n, 0.15),
                           ""]
         lines.append("* dummy, its halves tied to the rails")
@@ -117,6 +120,10 @@ def netlist():
               "cw_tgonb TGONB AVSS 30f",
               "cw_enable_b enable_b AVSS 20f",
               "cw_enable enable AVSS 20f",
+              "",
+              "* n-wells of the data switches, about 250 um2 a side at 0.12 fF/um2",
+              "cw_well_p vref_p AVSS 30f",
+              "cw_well_n vref_n AVSS 30f",
               "",
               ".ends lesgain_cdac"]
     return "\n".join(lines) + "\n"

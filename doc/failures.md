@@ -257,3 +257,8 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: the high-gain driver redrawn in its own script, with the same rules as the other two cells, passed DRC, LVS and its planted fault but gave 39.8 degrees of common-mode margin at tt and 30.6 at ff_cold (old drawing 51.1 and 45.7, limit 45). At ss_cold the loop gain of the clamped high-gain loop rose in phase from about 300 kHz on, so the loop script could not read a margin, where the schematic and the old drawing gave 65 to 74 degrees (loop bench, extracted drivers, not landed).
 - Cause: two, found in part. The schematic with the new finger counts gives the same margins as before, so the loss of common-mode margin comes from the layout. Taking the wiring off the common-mode nets, off the CMFB node alone, or off the cascode nets restores 4 to 10 degrees at tt. The unreadable clamped loop at ss_cold comes from the drawn degeneration resistors instead: the redraw cuts rdeg9 and rdeg10 into two 20 um pieces, whose extra head adds about 2 % to each, and the schematic with only that cut already gives the same rising phase, where the same cut of the CMFB sense resistors does not. That the clamped loop turns on 2 % of degeneration shows how little margin the clamped state at ss_cold has.
 - Fix: open. The high-gain driver keeps its old drawing, with rdeg drawn as one strip, and the redraw stands in the pending list as driver_hg_redraw. On the redraw, rdeg9 and rdeg10 are now two parallel 81.1 um strips each, within 0.1 % of the design at every corner, and the CMFB diode units m3, m4, m12, m13 and m19 at 0.5 um instead of 1 um lift the common-mode margin to 50.4 degrees at ff_cold (loop bench on its extraction). The clamped loop at ss_cold still shows the rising phase. On the schematic with the new rdeg, diode units of 1 um read 70.6 degrees there, while 0.75 um and 0.5 um both show the rising phase (loop bench at ss_cold), so a faster CMFB node is what the clamped loop at ss_cold cannot take, and the common-mode margin needs another remedy. The unity driver draws its rdeg in two pieces as well, 2.7 % above the schematic, which its common-mode margin of 72 degrees absorbs; it is to be redrawn with the high-gain cell.
+
+## VREF switches without drive at ss, -40 C and AVDD 1.98 V
+- Symptom: at ss, -40 C and AVDD 1.98 V, with the passives high, the array's steps of bits 7, 6 and 5 still lacked 1.97, 3.18 and 1.37 LSB 17 ns after their edge (cdac bench), where every other corner and supply end lacked 0.05 LSB or less. Through the whole channel at that corner, held inputs that the high-gain array should read as 64, 65 and -67 read 63, 63 and -64 (a copy of the channel deck with eight levels near those codes, extracted bias and drivers, not committed). No corner paired slow devices with AVDD at 1.98 V, so no earlier run met this.
+- Cause: the data switches that pass VREF to the plates are LVT PMOS devices whose wells sat on AVDD. Their gate drive is the 0.83 V of VREF whatever the supplies, and a source-body voltage of AVDD - 0.83 V, 1.15 V at 1.98 V, raised their |vt| until little overdrive was left at ss and -40 C. The SAR has no redundancy, so a decision taken before a step had landed stayed wrong.
+- Fix: the data switches of each side sit in one n-well tied to that side's VREF rail, so their source-body voltage is zero at any AVDD. While the rail floats during tracking it follows the plates, which all track one input, so no drain junction forward-biases. The rail switches stay in wells on AVDD, because the rail rises above VREF while it floats. The same steps now lack 0.001 LSB or less at every corner and both ends of AVDD, also at ss, -40 C, AVDD 1.98 V with DVDD at 1.60 V, and the channel copy reads 64, 65 and -67 (array_settling row, cdac bench on the schematic array; the sampler's tracking error is unchanged within 2 uV).
