@@ -104,7 +104,7 @@ clean:
 
 # the specification's crossings, outside CI; every bench's figures land in build/crossings/log.txt
 CROSSING_BENCHES := comparator cdac sampler shifter paths startup
-CROSSING_CORNERS := ss_cold_dvdd_low ff_hot_low ss_passives_low ff_passives_high
+CROSSING_CORNERS := ss_cold_dvdd_low ss_cold_avdd_high ff_hot_low ss_passives_low ff_passives_high
 
 crossings: logic extracted setup
 	mkdir -p build/crossings
