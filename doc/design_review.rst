@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, working concrete cases
 by hand from the specification, the plan and the locked rows. A second reading of the plan raised five
 more cases (R2-1 to R2-5), a review of the first landed netlists and runs raised nine (R3-1 to
-R3-9), a review of the drawn drivers, the model and the CI run raised R4-1 to R4-4, and a layout
+R3-9), and a review of the drawn drivers, the model and the CI run raised R4-1 to R4-4. A layout
 review of the three drawn cells raised R4-5 to R4-11, measured from the GDS and Magic's extraction of
-commit 57050c8, and a run of the arrays with slow devices at -40 C and AVDD 1.98 V raised R4-13. Each finding that held is listed with its fix and the run that covers it.
+commit 57050c8. A reading of the two paths' offsets raised R4-12, and a run of the arrays with slow
+devices at -40 C and AVDD 1.98 V raised R4-13. Each finding that held is listed with its fix and the
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +331,12 @@ commit 57050c8, and a run of the arrays with slow devices at -40 C and AVDD 1.98
        bias shrank from 16,962 to 8,037 um2 and the unity driver from 69,481 to 28,524 um2. The images
        carry the cell's name, size and a scale bar. The high-gain cell is unchanged (open).
      - ``make layout-images``; README, Layout
+   * - R4-12
+     - moderate
+     - The comparator's offset differs between the paths, so one DC removal leaves a step at the
+       switch point.
+     - The datasheet has each path's offset removed in its forced mode.
+     - datasheet, Function
    * - R4-13
      - serious
      - At ss, -40 C and AVDD 1.98 V the VREF data switches, with wells on AVDD, lost their drive to

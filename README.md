@@ -33,7 +33,7 @@ All figures come from the CI run of commit 12c2e06 (`bash .ci/run` on a clean cl
 | stability_unity | >= 60 deg | 92.1 deg | ff_cold | met |
 | stability_cm | >= 45 deg | 45.7 deg | ff_cold | met |
 | startup | <= 5 us | 1.49 us | ss_cold | met |
-| psrr (stretch) | >= 40 dB | 70.0 dB | ff_cold sample 12 | met |
+| psrr of the high-gain path (stretch) | >= 40 dB | 70.0 dB | ff_cold sample 12 | met |
 | unity_thd (own row) | <= -56 dBc | -58.6 dBc | ss_cold | met |
 | logic_bench | 0 failures | 0 of 19,459 checks | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |

@@ -16,6 +16,8 @@ The input estimate in LSB of the 9-bit scale is (WORD + 0.5) / 3.92 for a high-g
 
 MODE passes two synchronizing flip-flops and is captured once a sample at the sampling instant, so a change takes effect on a whole sample.
 
+Path offsets are not trimmed. The one comparator serves both arrays, so its offset counts in full at the input on the unity path and divided by 3.92 on the high-gain path, and each driver adds an offset of its own. The two paths therefore carry different offsets, and a single DC removal in the modem leaves a step at the switch point, where the estimate can fall as the input rises. From the comparator alone the step is about 0.75 times its offset, 2.3 LSB (7.5 mV) at the 10 mV of its 3-sigma budget. Each path's offset must be removed separately, for example as the mean estimate in MODE 0 1 and in MODE 1 0 with a small zero-mean signal at the input. The mean of the samples that GAIN marks does not serve, because GAIN selects samples by size and the offset moves the switch point.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -97,6 +99,8 @@ From the values of a whole signoff run at commit 12c2e06. Each figure is the wor
 | unity_thd | THD of the unity path at its array, full-scale tone near Nyquist, both drivers on one 50 ohm source | <= -56 dBc | -71.9 | -68.8 | -58.6 | -69.5 | extracted drivers, other blocks schematic | met |
 | sub_adc_sndr_typical | Sub-ADC SNDR, full-scale tone near Nyquist, typical (model) | >= 50 dB | 54.8 | n/a | n/a | n/a | model | met |
 <!-- end of the per-corner table -->
+
+The psrr figures compare the high-gain path's signal gain with the gain from AVDD to the high-gain array. The unity path's rejection is not measured.
 
 ## Typical curves
 
