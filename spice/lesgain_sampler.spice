@@ -23,8 +23,8 @@ xp_d3 delay3 delay2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xn_d4 delay4 delay3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_d4 delay4 delay3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input gate drivers, 36 gates and wire each (up to 170 fF on TGON and 260 fF on TGONB at
-* ss -40 C), widened with the input gates to keep the gate edges
+* input gate drivers, 36 gates and wire each (up to 270 fF on TGON and 460 fF on TGONB at
+* ss -40 C over the input range), widened with the input gates to keep the gate edges
 xn_tgon TGON delay3 AVSS AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xp_tgon TGON delay3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xn_tgonb TGONB delay4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74

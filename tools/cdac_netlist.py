@@ -107,11 +107,16 @@ def netlist():
                           fet(f"pd_{plate}", plate, data, f"vref_{side}", f"vref_{side}", "pl", dac_p, 0.35, fingers_for(dac_p)),
                           fet(f"nd_{plate}", plate, data, f"gnd_{side}", "AVSS", "n", dac_n, 0.15),
                           ""]
-        lines.append("* dummy, its halves tied to the rails")
-        for half, rail in (("a", f"vref_{side}"), ("b", f"gnd_{side}")):
+        lines += ["* dummy, its halves tied to the rails",
+                  "* The VREF rail's input gate is that of a 32-unit half. The rail carries the data",
+                  "* switches' well, and while it tracks those switches turn on and off with the input,",
+                  "* so a rail that lags the plates moves charge into them. A minimum-width gate costs the",
+                  "* unity path 1.1 dB of THD at ss, -40 C."]
+        for half, rail, units in (("a", f"vref_{side}", 32), ("b", f"gnd_{side}", 0)):
+            gate_n, gate_p = scaled(GATE_N, units), scaled(GATE_P, units)
             lines += [capacitor(f"{side}d{half}", top, rail, 0.5),
-                      fet(f"tn_{side}d{half}", source, "TGON", rail, "AVSS", "nl", MINIMUM_WIDTH, 0.25),
-                      fet(f"tp_{side}d{half}", source, "TGONB", rail, "AVDD", "pl", MINIMUM_WIDTH, 0.35)]
+                      fet(f"tn_{side}d{half}", source, "TGON", rail, "AVSS", "nl", gate_n, 0.25, fingers_for(gate_n)),
+                      fet(f"tp_{side}d{half}", source, "TGONB", rail, "AVDD", "pl", gate_p, 0.35, fingers_for(gate_p))]
         lines.append("")
     lines += ["* wire loads",
               "cw_topp TOPP AVSS 60f",

@@ -262,3 +262,8 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: at ss, -40 C and AVDD 1.98 V, with the passives high, the array's steps of bits 7, 6 and 5 still lacked 1.97, 3.18 and 1.37 LSB 17 ns after their edge (cdac bench), where every other corner and supply end lacked 0.05 LSB or less. Through the whole channel at that corner, held inputs that the high-gain array should read as 64, 65 and -67 read 63, 63 and -64 (a copy of the channel deck with eight levels near those codes, extracted bias and drivers, not committed). No corner paired slow devices with AVDD at 1.98 V, so no earlier run met this.
 - Cause: the data switches that pass VREF to the plates are LVT PMOS devices whose wells sat on AVDD. Their gate drive is the 0.83 V of VREF whatever the supplies, and a source-body voltage of AVDD - 0.83 V, 1.15 V at 1.98 V, raised their |vt| until little overdrive was left at ss and -40 C. The SAR has no redundancy, so a decision taken before a step had landed stayed wrong.
 - Fix: the data switches of each side sit in one n-well tied to that side's VREF rail, so their source-body voltage is zero at any AVDD. While the rail floats during tracking it follows the plates, which all track one input, so no drain junction forward-biases. The rail switches stay in wells on AVDD, because the rail rises above VREF while it floats. The same steps now lack 0.001 LSB or less at every corner and both ends of AVDD, also at ss, -40 C, AVDD 1.98 V with DVDD at 1.60 V, and the channel copy reads 64, 65 and -67 (array_settling row, cdac bench on the schematic array; the sampler's tracking error is unchanged within 2 uV).
+
+## Unity-path distortion from the VREF rail's well
+- Symptom: with the data switches' wells on the VREF rail, the unity path's THD at ss_cold fell from -58.6 to -57.5 dBc (distortion bench, extracted bias and drivers), against a limit of -56 dBc.
+- Cause: while the arrays track, the VREF rail floats and follows the input through the minimum-width gate of its dummy half. The data switches of the plates on that rail turn on and off as the input moves, and the rail now also carries their well, so a rail that lags the plates moves charge into them.
+- Fix: the rail's input gate is that of a 32-unit half (6 and 8 um). The unity path's THD is now -59.2 dBc at ss_cold, -70.3 at ss_hot, -71.7 at tt and -69.3 at ff_cold, against -58.6, -68.8, -71.9 and -69.5 dBc before the wells moved (distortion bench). The input-gate edges move by under 0.01 ns and the sampler's tracking error by under 1 uV (sampler bench).
