@@ -1,6 +1,6 @@
 # Crossings
 
-The corners of the channel's configuration pair slow transistors with high passives and fast transistors with low ones, each at one end of the temperature range. The crossings below take the combinations that those corners leave out. Each block's shortest bench was run once at each of the first four with `make crossings`, outside CI, without mismatch, on the extracted bias and drivers and the schematic netlists of the other blocks, at commit 9180b46. ss_cold_avdd_high was added later and ran at commit 6229152 (below). Every run finished and printed its figures. The drivers' overload bench (benches/driver.sp) was not run at the crossings, because its dc sweep through the clamp takes more than 30 minutes at one corner, so the paths bench stands for the drivers.
+The corners of the channel's configuration pair slow transistors with high passives and fast transistors with low ones, each at one end of the temperature range. The crossings below take the combinations that those corners leave out. Each block's shortest bench was run once at each of the first four with `make crossings`, outside CI, without mismatch, on the extracted bias and drivers and the schematic netlists of the other blocks, at commit 9180b46. ss_cold_avdd_high was added later and ran at commits 6229152 and b0d8fbd (below). Every run finished and printed its figures. The drivers' overload bench (benches/driver.sp) was not run at the crossings, because its dc sweep through the clamp takes more than 30 minutes at one corner, so the paths bench stands for the drivers.
 
 | Crossing | Process | AVDD | DVDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The corners are defined in crossings/corners.toml, and the runs leave their logs
 | Held array's drift over a conversion (LSB) | -0.021 | 0.005 | 0.007 | -0.002 |
 | Top-plate switch (ohm) | 1897 | 898 | 1423 | 304 |
 | MSB input path with its input resistor, worst over the input range (ohm) | 3502 | 2281 | 2541 | 2477 |
-| Sampler tracking error (mV) | 0.008 | 0.028 | 0.011 | 0.006 |
+| Sampler tracking error (mV) | 0.007 | 0.028 | 0.011 | 0.006 |
 | Level shifter, DVDD to AVDD, rise and fall (ns) | 0.20, 0.83 | 0.13, 0.52 | 0.14, 0.67 | 0.13, 0.37 |
 | Level shifter, AVDD to DVDD, rise and fall (ns) | 0.20, 0.86 | 0.13, 0.52 | 0.15, 0.53 | 0.11, 0.54 |
 | Level shifter idle current (nA) | 0.01 | 164 | 6.5 | 0.13 |
@@ -48,9 +48,9 @@ The paths bench ran again at the four crossings after the unity strings' load wa
 
 The same bench at the four corners of the configuration, without mismatch, gives -0.10 to +0.04 ns as the high-gain path's delay less the unity path's, so the skew no longer follows the resistor corner. The other blocks were not rerun, because this change touches only the unity driver.
 
-## Slow and cold at high AVDD, commit 6229152
+## Slow and cold at high AVDD
 
-ss_cold_avdd_high pairs slow devices at -40 C with AVDD at 1.98 V, where a PMOS switch at VREF in a well on AVDD sees its largest source-body voltage, and with DVDD at its low end. Before commit 6229152 the arrays' bit steps still lacked up to 3.18 LSB 17 ns after their edge at ss, -40 C and 1.98 V (Design failures, VREF switches without drive at ss, -40 C and AVDD 1.98 V). Every crossing bench then ran once at ss_cold_avdd_high without mismatch, on the extracted bias and drivers and the schematic netlists of the other blocks (`signoff sim crossings/corners.toml BENCH --corner ss_cold_avdd_high --samples 0`).
+ss_cold_avdd_high pairs slow devices at -40 C with AVDD at 1.98 V, where a PMOS switch at VREF in a well on AVDD sees its largest source-body voltage, and with DVDD at its low end. Before commit 6229152 the arrays' bit steps still lacked up to 3.18 LSB 17 ns after their edge at ss, -40 C and 1.98 V (Design failures, VREF switches without drive at ss, -40 C and AVDD 1.98 V). Every crossing bench then ran once at ss_cold_avdd_high without mismatch, on the extracted bias and drivers and the schematic netlists of the other blocks (`signoff sim crossings/corners.toml BENCH --corner ss_cold_avdd_high --samples 0`). The comparator, shifter and startup figures below come from commit 6229152, and the array, sampler and paths figures from commit b0d8fbd, which widened the VREF rail's input gate.
 
 | Block and figure | ss_cold_avdd_high |
 |---|---|
@@ -60,10 +60,10 @@ ss_cold_avdd_high pairs slow devices at -40 C with AVDD at 1.98 V, where a PMOS 
 | Comparator decision for 0.3 mV, rising and falling (ns) | 1.85, 1.94 |
 | Array settling 17 ns after the MSB step (mV) | -0.003 |
 | Worst of the steps of bits 7, 6 and 5, 17 ns after their edge (LSB) | 0.001 |
-| Held array's drift over a conversion (LSB) | 0.004 |
+| Held array's drift over a conversion (LSB) | 0.001 |
 | Top-plate switch (ohm) | 431 |
-| MSB input path with its input resistor, worst over the input range (ohm) | 2635 |
-| Sampler tracking error (mV) | 0.008 |
+| MSB input path with its input resistor, worst over the input range (ohm) | 2561 |
+| Sampler tracking error (mV) | 0.007 |
 | Level shifter, DVDD to AVDD, rise and fall (ns) | 0.16, 0.50 |
 | Level shifter, AVDD to DVDD, rise and fall (ns) | 0.17, 0.80 |
 | Level shifter idle current (nA) | 0.01 |
@@ -72,7 +72,7 @@ ss_cold_avdd_high pairs slow devices at -40 C with AVDD at 1.98 V, where a PMOS 
 | Supply rejection at 1 MHz (dB) | 78.8 |
 | Start-up to 1 % (us) | 1.47 |
 
-Every block works there. The array_settling row runs the cdac bench at both ends of AVDD at whatever corner it is given, so the same commit also ran it at the four earlier crossings at 1.62 V and 1.98 V. There the worst step lacks at most 0.0011 LSB 17 ns after its edge, and the held array drifts by at most 0.004 LSB.
+Every block works there. The array_settling row runs the cdac bench at both ends of AVDD at whatever corner it is given, so commit b0d8fbd also ran it at the four earlier crossings at 1.62 V and 1.98 V. There the worst step lacks at most 0.0010 LSB 17 ns after its edge, and the held array drifts by at most 0.007 LSB.
 
 ## Earlier run
 
