@@ -88,8 +88,8 @@ def netlist():
               "* capacitance and the weights keep their ratios across the cap corners.",
               "* Switch widths follow the half, so every plate has about the same time constant.",
               "* The data switches of a side share one n-well tied to that side's VREF rail. With no",
-              "* source-body voltage they keep the full 0.83 V of drive at any AVDD, which a well on",
-              "* AVDD took away at ss, -40 C and 1.98 V. While the rail floats it follows the plates,",
+              "* source-body voltage they keep the full 0.83 V of drive at any AVDD, where a well on",
+              "* AVDD loses it at ss, -40 C and 1.98 V. While the rail floats it follows the plates,",
               "* which all track one input, so no drain junction forward-biases.",
               "* The VREF device is 16 um for 64 units because 0.83 V is all the drive it has.",
               ""]
@@ -110,8 +110,8 @@ def netlist():
         lines += ["* dummy, its halves tied to the rails",
                   "* The VREF rail's input gate is that of a 32-unit half. The rail carries the data",
                   "* switches' well, and while it tracks those switches turn on and off with the input,",
-                  "* so a rail that lags the plates moves charge into them. A minimum-width gate costs the",
-                  "* unity path 1.1 dB of THD at ss, -40 C."]
+                  "* so a rail that lags the plates moves charge into them. A minimum-width gate leaves",
+                  "* the unity path's THD at ss, -40 C 1.7 dB worse."]
         for half, rail, units in (("a", f"vref_{side}", 32), ("b", f"gnd_{side}", 0)):
             gate_n, gate_p = scaled(GATE_N, units), scaled(GATE_P, units)
             lines += [capacitor(f"{side}d{half}", top, rail, 0.5),
