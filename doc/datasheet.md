@@ -72,22 +72,22 @@ The result of a sample appears 11 cycles (393 ns) after its sampling instant and
 Every row of the specification at each corner is given below. The source column says how each figure was simulated. Model rows come from the real-number model, whose parameters are taken at the same corner from block runs on transistors, with the bias and both drivers extracted. The channel, settle, paths, loop, distortion and startup benches simulate the bias and both drivers from their extracted layout and every other block from its schematic netlist. Logic rows come from the logic's own testbench in Icarus and from the digital flow.
 
 <!-- per-corner table: made by tools/datasheet_table.py, not edited by hand -->
-From the values of a whole signoff run at commit 12c2e06. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
+From the values of a whole signoff run at commit 693b2fb. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
 
 | Row | Description | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| edr_gain | SNDR of a -20 dBFS tone near Nyquist above the unity-path sub-ADC's (model) | >= 10 dB | 11.4 | 11.5 | 11.7 | 11.6 | model | met |
-| edr_gain_stretch | Effective dynamic range gain, stretch (model) | >= 11 dB | 11.4 | 11.5 | 11.7 | 11.6 | model | met (stretch) |
-| sub_adc_sndr | Sub-ADC SNDR, full-scale tone near Nyquist (model) | >= 50 dB | 54.8 | 53.9 | 53.6 | 54.2 | model | met |
+| edr_gain | SNDR of a -20 dBFS tone near Nyquist above the unity-path sub-ADC's (model) | >= 10 dB | 11.4 | 11.5 | 11.7 | 11.7 | model | met |
+| edr_gain_stretch | Effective dynamic range gain, stretch (model) | >= 11 dB | 11.4 | 11.5 | 11.7 | 11.7 | model | met (stretch) |
+| sub_adc_sndr | Sub-ADC SNDR, full-scale tone near Nyquist (model) | >= 50 dB | 54.8 | 53.9 | 53.7 | 54.1 | model | met |
 | model_agreement | Model against transistors on each of the eight held levels | <= 2 LSB | 0 | 0 | 0 | 1 | model | met |
-| hg_settling | High-gain path error at the end of tracking after a full-scale overload, on samples that the high-gain path converts (extracted drivers) | <= 3.1 mV | 6.89 | 23.6 | 11.7 | 1.29 | extracted drivers, other blocks schematic | not met |
-| delay_skew (20 samples) | Group-delay difference of the two paths at 1 MHz (extracted drivers, mismatch) | <= 0.5 ns | 0.11 | 0.22 | 0.357 | 0.141 | extracted drivers, other blocks schematic | met |
-| gain_ratio (20 samples) | Gain ratio error against 3.92, untrimmed (transistors, mismatch) | <= 1.5 % | 0.416 | 0.419 | 0.419 | 0.434 | extracted drivers, other blocks schematic | met |
-| psrr (20 samples) | Driver PSRR for 1 MHz supply ripple, stretch (extracted drivers, mismatch) | >= 40 dB | 70 | 71.6 | 72.3 | 70 | extracted drivers, other blocks schematic | met (stretch) |
-| stability_hg | Phase margin of the high-gain differential loop, array on and off | >= 60 deg | 62.9 | 68.9 | 65.2 | 62.4 | extracted drivers, other blocks schematic | met |
-| stability_unity | Phase margin of the unity differential loop, array on and off | >= 60 deg | 92.3 | 92.2 | 96 | 92.1 | extracted drivers, other blocks schematic | met |
+| hg_settling | High-gain path error at the end of tracking after a full-scale overload, on samples that the high-gain path converts (extracted drivers) | <= 3.1 mV | 6.98 | 23.6 | 11.7 | 1.44 | extracted drivers, other blocks schematic | not met |
+| delay_skew (20 samples) | Group-delay difference of the two paths at 1 MHz (extracted drivers, mismatch) | <= 0.5 ns | 0.109 | 0.216 | 0.319 | 0.141 | extracted drivers, other blocks schematic | met |
+| gain_ratio (20 samples) | Gain ratio error against 3.92, untrimmed (transistors, mismatch) | <= 1.5 % | 0.416 | 0.419 | 0.994 | 0.434 | extracted drivers, other blocks schematic | met |
+| psrr (20 samples) | Driver PSRR for 1 MHz supply ripple, stretch (extracted drivers, mismatch) | >= 40 dB | 70 | 71.6 | 72.2 | 70 | extracted drivers, other blocks schematic | met (stretch) |
+| stability_hg | Phase margin of the high-gain differential loop, array on and off | >= 60 deg | 63.1 | 68.9 | 65.2 | 62.5 | extracted drivers, other blocks schematic | met |
+| stability_unity | Phase margin of the unity differential loop, array on and off | >= 60 deg | 92.2 | 92.1 | 95.8 | 92 | extracted drivers, other blocks schematic | met |
 | stability_cm | Phase margin of both common-mode loops, the worse of the two | >= 45 deg | 50.9 | 57.2 | 56.8 | 45.7 | extracted drivers, other blocks schematic | met |
-| startup | Bias and both output common modes within 1% after AVDD rises | <= 5 us | 1.13 | 1.27 | 1.49 | 0.921 | extracted drivers, other blocks schematic | met |
+| startup | Bias and both output common modes within 1% after AVDD rises | <= 5 us | 1.13 | 1.27 | 1.49 | 0.923 | extracted drivers, other blocks schematic | met |
 | levels_typical | Eight held levels against the ideal channel, typical (transistors) | <= 1.5 LSB | 0.25 | n/a | n/a | n/a | extracted drivers, other blocks schematic | met |
 | levels | Eight held levels against the ideal channel, every corner (transistors) | <= 3 LSB | 0.25 | 0 | 0 | 0.312 | extracted drivers, other blocks schematic | met |
 | power | Power drawn by the transistor-level channel from every supply, VREF and IBIAS at typical (transistors) | <= 6 mW | 3.2 | n/a | n/a | n/a | extracted drivers, other blocks schematic | met |
@@ -96,15 +96,16 @@ From the values of a whole signoff run at commit 12c2e06. Each figure is the wor
 | flow_routing | Routing violations of the logic after the stock flow | <= 0 | 0 | n/a | n/a | n/a | logic | met |
 | setup_slack | Setup slack at the slow and fast corners with a 5% derate | >= 0 ns | 4.5 | n/a | n/a | n/a | logic | met |
 | hold_slack | Hold slack at the slow and fast corners with a 5% derate | >= 0 ns | 0.107 | n/a | n/a | n/a | logic | met |
-| unity_thd | THD of the unity path at its array, full-scale tone near Nyquist, both drivers on one 50 ohm source | <= -56 dBc | -71.9 | -68.8 | -58.6 | -69.5 | extracted drivers, other blocks schematic | met |
+| unity_thd | THD of the unity path at its array, full-scale tone near Nyquist, both drivers on one 50 ohm source | <= -56 dBc | -71.7 | -70.3 | -59.2 | -69.3 | extracted drivers, other blocks schematic | met |
 | sub_adc_sndr_typical | Sub-ADC SNDR, full-scale tone near Nyquist, typical (model) | >= 50 dB | 54.8 | n/a | n/a | n/a | model | met |
+| array_settling | Worst of the steps of bits 7, 6 and 5 still to go 17 ns after their edge, ahead of the comparator's decision about 18 ns after it (schematic array) | <= 0.5 LSB | 0.000894 | 0.00128 | 0.000956 | 0.000814 | schematic | met |
 <!-- end of the per-corner table -->
 
 The psrr figures compare the high-gain path's signal gain with the gain from AVDD to the high-gain array. The unity path's rejection is not measured.
 
 ## Typical curves
 
-The curves are drawn by `make plots` from recorded runs, and the footer of each names the bench, the corner, the commit and whether the curve comes from the real-number model or from transistors. The four model curves were drawn before footers named the commit, and their footers still give the run folder of that CI run. The model curves come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone), from its model bench at tt, whose eight held levels agree with the transistors within 0 LSB there. The recovery curve comes from the settle bench at tt of the CI run of commit 12c2e06, which also gives the per-corner table above.
+The curves are drawn by `make plots` from recorded runs, and the footer of each names the bench, the corner, the commit and whether the curve comes from the real-number model or from transistors. The four model curves were drawn before footers named the commit, and their footers still give the run folder of that CI run. The model curves come from the CI run of commit 7ee05de (`bash .ci/run` on a clean clone), from its model bench at tt, whose eight held levels agree with the transistors within 0 LSB there. The recovery curve comes from the settle bench at tt of the CI run of commit 12c2e06, and the per-corner table above from the CI run of commit 693b2fb.
 
 ### Sub-ADC spectrum at full scale
 

@@ -267,3 +267,8 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Symptom: with the data switches' wells on the VREF rail, the unity path's THD at ss_cold fell from -58.6 to -57.5 dBc (distortion bench, extracted bias and drivers), against a limit of -56 dBc.
 - Cause: while the arrays track, the VREF rail floats and follows the input through the minimum-width gate of its dummy half. The data switches of the plates on that rail turn on and off as the input moves, and the rail now also carries their well, so a rail that lags the plates moves charge into them.
 - Fix: the rail's input gate is that of a 32-unit half (6 and 8 um). The unity path's THD is now -59.2 dBc at ss_cold, -70.3 at ss_hot, -71.7 at tt and -69.3 at ff_cold, against -58.6, -68.8, -71.9 and -69.5 dBc before the wells moved (distortion bench). The input-gate edges move by under 0.01 ns and the sampler's tracking error by under 1 uV (sampler bench).
+
+## Gain-ratio step on one mismatch sample with the wells on the VREF rail
+- Symptom: at ss_cold, mismatch sample 13, the paths bench's dc sweep steps by about 0.5 mV on the high-gain array between the two points around zero input, and gain_ratio reads 0.994 % against 0.419 % with the data switches' wells on AVDD (paths bench, 20 samples, commits ad8b2c3 and 191dd22). The other samples give the same figures as before. The row's limit is 1.5 %.
+- Cause: not found yet. The sample's operating point failed gmin stepping and converged by source stepping, and the VREF rail, which now carries the wells, floats during tracking.
+- Fix: open, listed in the pending list as paths_dc_kink.
