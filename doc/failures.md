@@ -269,6 +269,6 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Fix: the rail's input gate is that of a 32-unit half (6 and 8 um). The unity path's THD is now -59.2 dBc at ss_cold, -70.3 at ss_hot, -71.7 at tt and -69.3 at ff_cold, against -58.6, -68.8, -71.9 and -69.5 dBc before the wells moved (distortion bench). The input-gate edges move by under 0.01 ns and the sampler's tracking error by under 1 uV (sampler bench).
 
 ## Gain-ratio step on one mismatch sample with the wells on the VREF rail
-- Symptom: at ss_cold, mismatch sample 13, the paths bench's dc sweep steps by about 0.5 mV on the high-gain array between the two points around zero input, and gain_ratio reads 0.994 % against 0.419 % with the data switches' wells on AVDD (paths bench, 20 samples, commits ad8b2c3 and 191dd22). The other samples give the same figures as before. The row's limit is 1.5 %.
+- Symptom: at ss_cold, mismatch sample 13, the paths bench's dc sweep steps by about 0.5 mV on the high-gain array between the two points around zero input, and gain_ratio reads 0.994 % against 0.419 % with the data switches' wells on AVDD (paths bench, 20 samples, commits ad8b2c3 and 191dd22). The worst of the other 19 samples there is unchanged at 0.419 %. The row's limit is 1.5 %.
 - Cause: not found yet. The sample's operating point failed gmin stepping and converged by source stepping, and the VREF rail, which now carries the wells, floats during tracking.
 - Fix: open, listed in the pending list as paths_dc_kink.
