@@ -74,9 +74,14 @@ foreach node d1 d2 x1 x2 y1 y2 vcn vcp cmfb cmr tail ctail cs9 cs10 outin outip 
   alterparam start_unity_$node = $&start
 end
 reset
-* Newton from that start converges in a few steps, so a tight tolerance costs little and
-* keeps the dc slopes to a few parts in 1e6
+* Newton from that start converges in a few steps on most samples, so a tight tolerance costs
+* little and keeps the dc slopes to a few parts in 1e6
 option reltol=1e-6
+* A sweep point that Newton, gmin and source stepping all miss falls back to a transient from
+* rest. After 10 us, the default, the unity driver at ss, -40 C can still be in a slow state
+* with both outputs near 0.3 V, which is not an equilibrium, and that point then reads 29 mV
+* off. That state ended 14 us later, so the fallback runs 100 us.
+optran 1 1 1 100n 100u 0
 save v(avdd) v(inp) v(inn) v(xcdach.p7a) v(xcdach.n7a) v(xcdacu.p7a) v(xcdacu.n7a)
 
 * dc transfer over +-1/8 of full scale at the pins, with some margin for the source drop

@@ -268,7 +268,7 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 - Cause: while the arrays track, the VREF rail floats and follows the input through the minimum-width gate of its dummy half. The data switches of the plates on that rail turn on and off as the input moves, and the rail now also carries their well, so a rail that lags the plates moves charge into them.
 - Fix: the rail's input gate is that of a 32-unit half (6 and 8 um). The unity path's THD is now -59.2 dBc at ss_cold, -70.3 at ss_hot, -71.7 at tt and -69.3 at ff_cold, against -58.6, -68.8, -71.9 and -69.5 dBc before the wells moved (distortion bench). The input-gate edges move by under 0.01 ns and the sampler's tracking error by under 1 uV (sampler bench).
 
-## Gain-ratio step on one mismatch sample with the wells on the VREF rail
-- Symptom: at ss_cold, mismatch sample 13, the paths bench's dc sweep steps by about 0.5 mV on the high-gain array between the two points around zero input, and gain_ratio reads 0.994 % against 0.419 % with the data switches' wells on AVDD (paths bench, 20 samples, commits ad8b2c3 and 191dd22). The worst of the other 19 samples there is unchanged at 0.419 %. The row's limit is 1.5 %.
-- Cause: not found yet. The sample's operating point failed gmin stepping and converged by source stepping, and the VREF rail, which now carries the wells, floats during tracking.
-- Fix: open, listed in the pending list as paths_dc_kink.
+## Gain-ratio step on one mismatch sample from a transient operating point
+- Symptom: at ss_cold, mismatch sample 13, gain_ratio read 0.994 % against 0.419 % with the data switches' wells on AVDD (paths bench, 20 samples, commits ad8b2c3 and 191dd22). In the dc sweep the unity array read +19.0 mV at +9.8 mV on the pins, where a converged point reads -10.2 mV; the high-gain point stayed on its line. The row's limit is 1.5 %.
+- Cause: the deck, not the circuit. At that point Newton, gmin stepping and source stepping all failed, and ngspice fell back to its transient operating point, a 10 us transient from rest by default. The unity driver was still in a slow state then, both outputs near 0.3 V and its tail node at 0 V, which is not an equilibrium: a transient from that state (a copy of the sample's deck) left it 14 us later. Copies of the deck in which every point converged (more Newton iterations, reltol 1e-5, or the KLU solver) read 0.054 % for that sample. With the wells on AVDD the same point had converged by source stepping. At ss_cold the startup bench (20 samples) settles within 2.3 us, and a copy of it with a 10 ns ramp within 2.0 us: neither ramp left the driver in that state.
+- Fix: the paths bench's fallback transient runs 100 us. At ss_cold the sample reads 0.054 % and the worst of the 20 samples 0.419 % (sample 3; paths bench, 20 samples, signoff sim of this fix on commit 6ab2a8c).
