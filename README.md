@@ -41,7 +41,7 @@ All figures come from the CI run of commit 12c2e06 (`bash .ci/run` on a clean cl
 | setup_slack | >= 0 ns | 4.50 ns | slow | met |
 | hold_slack | >= 0 ns | 0.107 ns | fast | met |
 
-The CI run of commit 693b2fb, after the arrays' VREF data switches moved into wells on their rails, gives every row above within a few hundredths of these figures except three. The project's own row array_settling (the worst of the bit 7, 6 and 5 steps still to go 17 ns after their edge, at 1.62 V and 1.98 V at every corner, limit 0.5 LSB) reads at most 0.0013 LSB (ss_hot at 1.62 V, schematic array). unity_thd reads -59.2 dBc at ss_cold. gain_ratio reads 0.99 % at ss_cold sample 13, where the paths bench's dc sweep steps by about 0.5 mV at zero input, which stands open in signoff/pending as paths_dc_kink. doc/datasheet.md gives that run at every corner.
+The CI run of commit 8493d82, after the arrays' VREF data switches moved into wells on their rails, gives every row above within a few hundredths of these figures except two. The project's own row array_settling (the worst of the bit 7, 6 and 5 steps still to go 17 ns after their edge, at 1.62 V and 1.98 V at every corner, limit 0.5 LSB) reads at most 0.0013 LSB (ss_hot at 1.62 V, schematic array). unity_thd reads -59.2 dBc at ss_cold. doc/datasheet.md gives that run at every corner.
 
 The settle bench runs both drivers, the bias, both samplers and both arrays with their controls from sources in the channel's timing. It aims a 5 V/us ramp out of +full scale and one out of -full scale so that the unity array holds 45.0 to 45.9 LSB, just under the switch point, where the high-gain path converts the sample, and holds each against the same ramp begun in the linear range. The ramps miss hg_settling by far:
 

@@ -72,7 +72,7 @@ The result of a sample appears 11 cycles (393 ns) after its sampling instant and
 Every row of the specification at each corner is given below. The source column says how each figure was simulated. Model rows come from the real-number model, whose parameters are taken at the same corner from block runs on transistors, with the bias and both drivers extracted. The channel, settle, paths, loop, distortion and startup benches simulate the bias and both drivers from their extracted layout and every other block from its schematic netlist. Logic rows come from the logic's own testbench in Icarus and from the digital flow.
 
 <!-- per-corner table: made by tools/datasheet_table.py, not edited by hand -->
-From the values of a whole signoff run at commit 693b2fb. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
+From the values of a whole signoff run at commit 8493d82. Each figure is the worst at its corner, over every mismatch sample where the row has samples. The specification does not hold a row at a corner marked n/a.
 
 | Row | Description | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ From the values of a whole signoff run at commit 693b2fb. Each figure is the wor
 | model_agreement | Model against transistors on each of the eight held levels | <= 2 LSB | 0 | 0 | 0 | 1 | model | met |
 | hg_settling | High-gain path error at the end of tracking after a full-scale overload, on samples that the high-gain path converts (extracted drivers) | <= 3.1 mV | 6.98 | 23.6 | 11.7 | 1.44 | extracted drivers, other blocks schematic | not met |
 | delay_skew (20 samples) | Group-delay difference of the two paths at 1 MHz (extracted drivers, mismatch) | <= 0.5 ns | 0.109 | 0.216 | 0.319 | 0.141 | extracted drivers, other blocks schematic | met |
-| gain_ratio (20 samples) | Gain ratio error against 3.92, untrimmed (transistors, mismatch) | <= 1.5 % | 0.416 | 0.419 | 0.994 | 0.434 | extracted drivers, other blocks schematic | met |
+| gain_ratio (20 samples) | Gain ratio error against 3.92, untrimmed (transistors, mismatch) | <= 1.5 % | 0.416 | 0.419 | 0.419 | 0.434 | extracted drivers, other blocks schematic | met |
 | psrr (20 samples) | Driver PSRR for 1 MHz supply ripple, stretch (extracted drivers, mismatch) | >= 40 dB | 70 | 71.6 | 72.2 | 70 | extracted drivers, other blocks schematic | met (stretch) |
 | stability_hg | Phase margin of the high-gain differential loop, array on and off | >= 60 deg | 63.1 | 68.9 | 65.2 | 62.5 | extracted drivers, other blocks schematic | met |
 | stability_unity | Phase margin of the unity differential loop, array on and off | >= 60 deg | 92.2 | 92.1 | 95.8 | 92 | extracted drivers, other blocks schematic | met |
