@@ -270,5 +270,5 @@ Each entry gives the symptom, its cause and the fix, in the order they were met.
 
 ## Gain-ratio step on one mismatch sample from a transient operating point
 - Symptom: at ss_cold, mismatch sample 13, gain_ratio read 0.994 % against 0.419 % with the data switches' wells on AVDD (paths bench, 20 samples, commits ad8b2c3 and 191dd22). In the dc sweep the unity array read +19.0 mV at +9.8 mV on the pins, where a converged point reads -10.2 mV; the high-gain point stayed on its line. The row's limit is 1.5 %.
-- Cause: the deck, not the circuit. At that point Newton, gmin stepping and source stepping all failed, and ngspice fell back to its transient operating point, a 10 us transient from rest by default. The unity driver was still in a slow state then, both outputs near 0.3 V and its tail node at 0 V, which is not an equilibrium: a transient from that state (a copy of the sample's deck) left it 14 us later. Copies of the deck in which every point converged (more Newton iterations, reltol 1e-5, or the KLU solver) read 0.054 % for that sample. With the wells on AVDD the same point had converged by source stepping. At ss_cold the startup bench (20 samples) settles within 2.3 us, and a copy of it with a 10 ns ramp within 2.0 us: neither ramp left the driver in that state.
+- Cause: the deck, not the circuit. At that point Newton, gmin stepping and source stepping all failed, and ngspice fell back to its transient operating point, a 10 us transient from rest by default. The unity driver was still in a slow state then, both outputs near 0.3 V and its tail node at 0 V, which is not an equilibrium: a transient from that state (a copy of the sample's deck) left it 14 us later. Copies of the deck in which no point fell back to the transient (more Newton iterations, reltol 1e-5, or the KLU solver) read 0.054 % for that sample. With the wells on AVDD the same point had converged by source stepping. At ss_cold the startup bench (20 samples) settles within 2.3 us, and a copy of it with a 10 ns ramp within 2.0 us: neither ramp left the driver in that state.
 - Fix: the paths bench's fallback transient runs 100 us. At ss_cold the sample reads 0.054 % and the worst of the 20 samples 0.419 % (sample 3; paths bench, 20 samples, signoff sim of this fix on commit 6ab2a8c).
